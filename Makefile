@@ -5,10 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := bias input_stage output_stage threshold_generator comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/spad_channel.toml
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LEAF_DRAWN := $(filter $(LEAVES),$(DRAWN))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all netlists sim signoff measure test stress crossings clean
+.PHONY: all netlists layout sim signoff measure test stress crossings clean
 
 all: netlists
 
@@ -20,6 +23,17 @@ build/xschem/%.spice: xschem/%.sch
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+# each layout script runs in build/layout, where it reads the leaves that it places and
+# writes its .mag and .gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
+
+build/layout/spad_channel.gds: $(LEAF_DRAWN:%=build/layout/%.gds)
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
