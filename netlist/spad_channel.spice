@@ -8,9 +8,9 @@ xcore in out code0 code1 code2 code3 ibias o o p p vdd vss spad_channel_open
 * the same channel with the shunt loop (o to fb) and the positive loop (p to pg) left open
 .subckt spad_channel_open in out code0 code1 code2 code3 ibias o fb p pg vdd vss
 xbias ibias vbn vbp vbg vdd vss bias
-xfront in a o fb p pg out vbn vbp vbg vdd vss input_stage
+xfront in a o fb p pg freeze vbn vbp vbg vdd vss input_stage
 xout a sig vdd vss output_stage
-xthreshold sig code0 code1 code2 code3 out vth vdd vss threshold_generator
+xthreshold sig code0 code1 code2 code3 out vth freeze vdd vss threshold_generator
 xcomparator sig vth out vbn vdd vss comparator
 
 * estimated wire loads
@@ -23,6 +23,7 @@ xw_pg pg vss cparasitic c=4f
 xw_sig sig vss cparasitic c=15f
 xw_vth vth vss cparasitic c=10f
 xw_out out vss cparasitic c=15f
+xw_freeze freeze vss cparasitic c=20f
 xw_vbn vbn vss cparasitic c=20f
 xw_vbp vbp vss cparasitic c=15f
 xw_vbg vbg vss cparasitic c=10f

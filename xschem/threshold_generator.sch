@@ -11,6 +11,7 @@ C {ipin.sym} 360 -400 0 0 {name=p4 lab=code2}
 C {ipin.sym} 480 -400 0 0 {name=p5 lab=code3}
 C {ipin.sym} 600 -400 0 0 {name=p6 lab=hold}
 C {opin.sym} 720 -400 0 0 {name=p7 lab=vth}
+C {opin.sym} 780 -400 0 0 {name=p400 lab=freeze}
 C {iopin.sym} 840 -400 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 960 -400 0 0 {name=p9 lab=vss}
 T {resistor string} -100 -220 0 0 0.4 0.4 {}
@@ -597,7 +598,7 @@ C {lab_pin.sym} 2880 2250 0 1 {name=p299 lab=vdd}
 T {wide, taps near vdd leave little overdrive} 2800 2312 0 0 0.2 0.2 {}
 T {hold switch and filter} 3320 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 0 0 0 {name=p300 lab=hold_n}
+C {lab_pin.sym} 3380 0 0 0 {name=p300 lab=freeze_n}
 N 3420 -30 3420 -50 {lab=select}
 C {lab_pin.sym} 3420 -50 0 1 {name=p301 lab=select}
 N 3420 30 3420 50 {lab=held}
@@ -605,25 +606,13 @@ C {lab_pin.sym} 3420 50 0 1 {name=p302 lab=held}
 C {lab_pin.sym} 3420 0 0 1 {name=p303 lab=vss}
 T {min size, barely on near vdd} 3340 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3660 0 0 0 {name=M62 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3640 0 0 0 {name=p304 lab=hold}
+C {lab_pin.sym} 3640 0 0 0 {name=p304 lab=freeze}
 N 3680 30 3680 50 {lab=held}
 C {lab_pin.sym} 3680 50 0 1 {name=p305 lab=held}
 N 3680 -30 3680 -50 {lab=select}
 C {lab_pin.sym} 3680 -50 0 1 {name=p306 lab=select}
 C {lab_pin.sym} 3680 0 0 1 {name=p307 lab=vdd}
-T {gate on hold, opens first} 3600 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3440 250 0 0 {name=R26 w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3440 220 0 0 {name=p308 lab=select}
-C {lab_pin.sym} 3440 280 0 0 {name=p309 lab=bypass}
-T {weak path, first half} 3620 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 330 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 300 0 0 {name=p310 lab=bypass}
-C {lab_pin.sym} 3700 360 0 0 {name=p311 lab=vdd}
-T {1 pF to vdd, soaks up the event before it reaches vth} 3880 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3440 410 0 0 {name=R27 w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3440 380 0 0 {name=p312 lab=bypass}
-C {lab_pin.sym} 3440 440 0 0 {name=p313 lab=held}
-T {weak path, second half, 1 us settling with hold stuck high} 3620 405 0 0 0.2 0.2 {}
+T {wide, carries the switch near vdd} 3600 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3440 600 0 0 {name=R28 w=0.5e-6 l=19.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3440 570 0 0 {name=p314 lab=held}
 C {lab_pin.sym} 3440 630 0 0 {name=p315 lab=vth}
@@ -632,7 +621,7 @@ C {sg13g2_pr/cap_cmim.sym} 3440 800 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5
 C {lab_pin.sym} 3440 770 0 0 {name=p316 lab=vth}
 C {lab_pin.sym} 3440 830 0 0 {name=p317 lab=vdd}
 T {2 pF to vdd, holds vth during an event; vth starts high at power-up and follows the supply as sig does} 3620 795 0 0 0.2 0.2 {}
-T {code and hold complements} 3320 1000 0 0 0.4 0.4 {}
+T {code complements} 3320 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 1120 0 0 {name=p318 lab=code0}
 N 3420 1150 3420 1170 {lab=code0_n}
@@ -705,21 +694,121 @@ C {lab_pin.sym} 3420 1630 0 1 {name=p352 lab=vss}
 T {min size, drives gates only} 3500 1615 0 0 0.2 0.2 {}
 N 3380 1470 3380 1630 {lab=code3}
 C {lab_pin.sym} 3380 1550 0 0 {name=p353 lab=code3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3820 1470 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3800 1470 0 0 {name=p354 lab=hold}
-N 3840 1500 3840 1520 {lab=hold_n}
-C {lab_pin.sym} 3840 1520 0 1 {name=p355 lab=hold_n}
-N 3840 1440 3840 1420 {lab=vdd}
-C {lab_pin.sym} 3840 1420 0 1 {name=p356 lab=vdd}
-C {lab_pin.sym} 3840 1470 0 1 {name=p357 lab=vdd}
-T {2x nmos, balanced edges} 3920 1455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3820 1630 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 1630 0 0 {name=p358 lab=hold}
-N 3840 1600 3840 1580 {lab=hold_n}
-C {lab_pin.sym} 3840 1580 0 1 {name=p359 lab=hold_n}
-N 3840 1660 3840 1680 {lab=vss}
-C {lab_pin.sym} 3840 1680 0 1 {name=p360 lab=vss}
-C {lab_pin.sym} 3840 1630 0 1 {name=p361 lab=vss}
-T {min size, drives gates only} 3920 1615 0 0 0.2 0.2 {}
-N 3800 1470 3800 1630 {lab=hold}
-C {lab_pin.sym} 3800 1550 0 0 {name=p362 lab=hold}
+T {hold stretcher} 4700 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 0 0 0 {name=M74 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4760 0 0 0 {name=p405 lab=vss}
+N 4800 -30 4800 -50 {lab=vdd}
+C {lab_pin.sym} 4800 -50 0 1 {name=p406 lab=vdd}
+N 4800 30 4800 50 {lab=stretch_n}
+C {lab_pin.sym} 4800 50 0 1 {name=p407 lab=stretch_n}
+C {lab_pin.sym} 4800 0 0 1 {name=p408 lab=vdd}
+T {always on, its weak charge sets the window; slower at ss and hot, as sig is} 4880 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4780 160 0 0 {name=M75 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 160 0 0 {name=p409 lab=hold}
+N 4800 130 4800 110 {lab=stretch_n}
+C {lab_pin.sym} 4800 110 0 1 {name=p410 lab=stretch_n}
+N 4800 190 4800 210 {lab=vss}
+C {lab_pin.sym} 4800 210 0 1 {name=p411 lab=vss}
+C {lab_pin.sym} 4800 160 0 1 {name=p412 lab=vss}
+T {empties the stretch cap within a gate delay, against the weak pmos} 4880 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 330 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 300 0 0 {name=p413 lab=stretch_n}
+C {lab_pin.sym} 4800 360 0 0 {name=p414 lab=vss}
+T {50 fF stretch cap} 4880 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 0 0 0 {name=M76 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5280 0 0 0 {name=p415 lab=stuck}
+N 5320 -30 5320 -50 {lab=vdd}
+C {lab_pin.sym} 5320 -50 0 1 {name=p416 lab=vdd}
+N 5320 30 5320 50 {lab=nor_mid}
+C {lab_pin.sym} 5320 50 0 1 {name=p417 lab=nor_mid}
+C {lab_pin.sym} 5320 0 0 1 {name=p418 lab=vdd}
+T {nor of stretch_n and stuck, series pmos twice as wide} 5400 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 120 0 0 {name=M82 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5280 120 0 0 {name=p439 lab=stretch_n}
+N 5320 90 5320 70 {lab=nor_mid}
+C {lab_pin.sym} 5320 70 0 1 {name=p440 lab=nor_mid}
+N 5320 150 5320 170 {lab=freeze}
+C {lab_pin.sym} 5320 170 0 1 {name=p441 lab=freeze}
+C {lab_pin.sym} 5320 120 0 1 {name=p442 lab=vdd}
+T {drives the hold switch and both servo holds} 5400 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 260 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5280 260 0 0 {name=p419 lab=stretch_n}
+N 5320 230 5320 210 {lab=freeze}
+C {lab_pin.sym} 5320 210 0 1 {name=p420 lab=freeze}
+N 5320 290 5320 310 {lab=vss}
+C {lab_pin.sym} 5320 310 0 1 {name=p421 lab=vss}
+C {lab_pin.sym} 5320 260 0 1 {name=p422 lab=vss}
+T {min size} 5400 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5560 260 0 0 {name=M83 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5540 260 0 0 {name=p443 lab=stuck}
+N 5580 230 5580 210 {lab=freeze}
+C {lab_pin.sym} 5580 210 0 1 {name=p444 lab=freeze}
+N 5580 290 5580 310 {lab=vss}
+C {lab_pin.sym} 5580 310 0 1 {name=p445 lab=vss}
+C {lab_pin.sym} 5580 260 0 1 {name=p446 lab=vss}
+T {min size} 5660 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5820 0 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5800 0 0 0 {name=p423 lab=freeze}
+N 5840 -30 5840 -50 {lab=vdd}
+C {lab_pin.sym} 5840 -50 0 1 {name=p424 lab=vdd}
+N 5840 30 5840 50 {lab=freeze_n}
+C {lab_pin.sym} 5840 50 0 1 {name=p425 lab=freeze_n}
+C {lab_pin.sym} 5840 0 0 1 {name=p426 lab=vdd}
+T {drives the switch nmos only} 5920 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 160 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5800 160 0 0 {name=p427 lab=freeze}
+N 5840 130 5840 110 {lab=freeze_n}
+C {lab_pin.sym} 5840 110 0 1 {name=p428 lab=freeze_n}
+N 5840 190 5840 210 {lab=vss}
+C {lab_pin.sym} 5840 210 0 1 {name=p429 lab=vss}
+C {lab_pin.sym} 5840 160 0 1 {name=p430 lab=vss}
+T {min size} 5920 145 0 0 0.2 0.2 {}
+T {hold timeout} 6300 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6380 0 0 0 {name=M84 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6360 0 0 0 {name=p447 lab=hold}
+N 6400 -30 6400 -50 {lab=vdd}
+C {lab_pin.sym} 6400 -50 0 1 {name=p448 lab=vdd}
+N 6400 30 6400 50 {lab=stuck_n}
+C {lab_pin.sym} 6400 50 0 1 {name=p449 lab=stuck_n}
+C {lab_pin.sym} 6400 0 0 1 {name=p450 lab=vdd}
+T {resets the timeout as soon as hold falls} 6480 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6380 160 0 0 {name=M85 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6360 160 0 0 {name=p451 lab=vdd}
+N 6400 130 6400 110 {lab=stuck_n}
+C {lab_pin.sym} 6400 110 0 1 {name=p452 lab=stuck_n}
+N 6400 190 6400 210 {lab=timing}
+C {lab_pin.sym} 6400 210 0 1 {name=p453 lab=timing}
+C {lab_pin.sym} 6400 160 0 1 {name=p454 lab=vss}
+T {weak discharge, trips after 80 to 200 ns of hold, far beyond any event} 6480 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6640 160 0 0 {name=M89 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 160 0 0 {name=p467 lab=hold}
+N 6660 130 6660 110 {lab=timing}
+C {lab_pin.sym} 6660 110 0 1 {name=p468 lab=timing}
+N 6660 190 6660 210 {lab=vss}
+C {lab_pin.sym} 6660 210 0 1 {name=p469 lab=vss}
+C {lab_pin.sym} 6660 160 0 1 {name=p470 lab=vss}
+T {min size, keeps the load on hold small} 6740 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6380 320 0 0 {name=M86 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6360 320 0 0 {name=p455 lab=stuck_n}
+N 6400 290 6400 270 {lab=vss}
+C {lab_pin.sym} 6400 270 0 1 {name=p456 lab=vss}
+N 6400 350 6400 370 {lab=vss}
+C {lab_pin.sym} 6400 370 0 1 {name=p457 lab=vss}
+C {lab_pin.sym} 6400 320 0 1 {name=p458 lab=vss}
+T {mos capacitor of the timeout, linearity does not matter} 6480 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 0 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6880 0 0 0 {name=p459 lab=stuck_n}
+N 6920 -30 6920 -50 {lab=vdd}
+C {lab_pin.sym} 6920 -50 0 1 {name=p460 lab=vdd}
+N 6920 30 6920 50 {lab=stuck}
+C {lab_pin.sym} 6920 50 0 1 {name=p461 lab=stuck}
+C {lab_pin.sym} 6920 0 0 1 {name=p462 lab=vdd}
+T {timeout inverter} 7000 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 160 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6880 160 0 0 {name=p463 lab=stuck_n}
+N 6920 130 6920 110 {lab=stuck}
+C {lab_pin.sym} 6920 110 0 1 {name=p464 lab=stuck}
+N 6920 190 6920 210 {lab=vss}
+C {lab_pin.sym} 6920 210 0 1 {name=p465 lab=vss}
+C {lab_pin.sym} 6920 160 0 1 {name=p466 lab=vss}
+T {min size} 7000 145 0 0 0.2 0.2 {}
