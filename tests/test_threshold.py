@@ -1,4 +1,4 @@
-"""Known-answer tests of the count-rate measurement in benches/measure/rate.ctl."""
+"""Known-answer tests of the count-rate and supply-step measurements in benches/measure."""
 import pathlib
 import re
 import subprocess
@@ -111,3 +111,22 @@ def test_waveform_never_set_fails():
     figures, text = run(CASES / "rate_missing.sp")
     assert "rate_errors" not in figures
     assert "Error" in text
+
+
+@pytest.mark.parametrize("case, rise, fall, larger", [
+    ("threshold_follow_known.sp", 1.5, 0.7, 1.5),
+    ("threshold_follow_fall.sp", 0.5, 2.0, 2.0),
+])
+def test_follow_departures_either_sign(case, rise, fall, larger):
+    figures, _ = run(CASES / case)
+    assert figures["rise_mv"] == pytest.approx(rise, abs=0.02)
+    assert figures["fall_mv"] == pytest.approx(fall, abs=0.02)
+    assert figures["change_mv"] == pytest.approx(larger, abs=0.02)
+    assert figures["end_mv"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_follow_window_past_the_run_shows():
+    figures, text = run(CASES / "threshold_follow_short.sp")
+    assert figures["change_mv"] > 1e5
+    assert figures["end_mv"] > 1e5
+    assert "after the transient" in text
