@@ -124,14 +124,14 @@ N 520 30 520 50 {lab=level1_0}
 C {lab_pin.sym} 520 50 0 1 {name=p62 lab=level1_0}
 C {lab_pin.sym} 520 0 0 1 {name=p63 lab=vss}
 T {min size, off near vdd} 440 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 0 0 0 {name=p64 lab=code0}
 N 780 30 780 50 {lab=level1_0}
 C {lab_pin.sym} 780 50 0 1 {name=p65 lab=level1_0}
 N 780 -30 780 -50 {lab=tap4}
 C {lab_pin.sym} 780 -50 0 1 {name=p66 lab=tap4}
 C {lab_pin.sym} 780 0 0 1 {name=p67 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 62 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 150 0 0 {name=p68 lab=code0}
 N 520 120 520 100 {lab=tap5}
@@ -140,14 +140,14 @@ N 520 180 520 200 {lab=level1_0}
 C {lab_pin.sym} 520 200 0 1 {name=p70 lab=level1_0}
 C {lab_pin.sym} 520 150 0 1 {name=p71 lab=vss}
 T {min size, off near vdd} 440 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 150 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 150 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 150 0 0 {name=p72 lab=code0_n}
 N 780 180 780 200 {lab=level1_0}
 C {lab_pin.sym} 780 200 0 1 {name=p73 lab=level1_0}
 N 780 120 780 100 {lab=tap5}
 C {lab_pin.sym} 780 100 0 1 {name=p74 lab=tap5}
 C {lab_pin.sym} 780 150 0 1 {name=p75 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 212 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=p76 lab=code0_n}
 N 520 270 520 250 {lab=tap6}
@@ -156,14 +156,14 @@ N 520 330 520 350 {lab=level1_1}
 C {lab_pin.sym} 520 350 0 1 {name=p78 lab=level1_1}
 C {lab_pin.sym} 520 300 0 1 {name=p79 lab=vss}
 T {min size, off near vdd} 440 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 300 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 300 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 300 0 0 {name=p80 lab=code0}
 N 780 330 780 350 {lab=level1_1}
 C {lab_pin.sym} 780 350 0 1 {name=p81 lab=level1_1}
 N 780 270 780 250 {lab=tap6}
 C {lab_pin.sym} 780 250 0 1 {name=p82 lab=tap6}
 C {lab_pin.sym} 780 300 0 1 {name=p83 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 362 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 450 0 0 {name=p84 lab=code0}
 N 520 420 520 400 {lab=tap7}
@@ -172,14 +172,14 @@ N 520 480 520 500 {lab=level1_1}
 C {lab_pin.sym} 520 500 0 1 {name=p86 lab=level1_1}
 C {lab_pin.sym} 520 450 0 1 {name=p87 lab=vss}
 T {min size, off near vdd} 440 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 450 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 450 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 450 0 0 {name=p88 lab=code0_n}
 N 780 480 780 500 {lab=level1_1}
 C {lab_pin.sym} 780 500 0 1 {name=p89 lab=level1_1}
 N 780 420 780 400 {lab=tap7}
 C {lab_pin.sym} 780 400 0 1 {name=p90 lab=tap7}
 C {lab_pin.sym} 780 450 0 1 {name=p91 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 512 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 600 0 0 {name=p92 lab=code0_n}
 N 520 570 520 550 {lab=tap8}
@@ -188,14 +188,14 @@ N 520 630 520 650 {lab=level1_2}
 C {lab_pin.sym} 520 650 0 1 {name=p94 lab=level1_2}
 C {lab_pin.sym} 520 600 0 1 {name=p95 lab=vss}
 T {min size, off near vdd} 440 662 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 600 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 600 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 600 0 0 {name=p96 lab=code0}
 N 780 630 780 650 {lab=level1_2}
 C {lab_pin.sym} 780 650 0 1 {name=p97 lab=level1_2}
 N 780 570 780 550 {lab=tap8}
 C {lab_pin.sym} 780 550 0 1 {name=p98 lab=tap8}
 C {lab_pin.sym} 780 600 0 1 {name=p99 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 662 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 662 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 750 0 0 {name=p100 lab=code0}
 N 520 720 520 700 {lab=tap9}
@@ -204,14 +204,14 @@ N 520 780 520 800 {lab=level1_2}
 C {lab_pin.sym} 520 800 0 1 {name=p102 lab=level1_2}
 C {lab_pin.sym} 520 750 0 1 {name=p103 lab=vss}
 T {min size, off near vdd} 440 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 750 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 750 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 750 0 0 {name=p104 lab=code0_n}
 N 780 780 780 800 {lab=level1_2}
 C {lab_pin.sym} 780 800 0 1 {name=p105 lab=level1_2}
 N 780 720 780 700 {lab=tap9}
 C {lab_pin.sym} 780 700 0 1 {name=p106 lab=tap9}
 C {lab_pin.sym} 780 750 0 1 {name=p107 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 812 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 812 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 900 0 0 {name=p108 lab=code0_n}
 N 520 870 520 850 {lab=tap10}
@@ -220,14 +220,14 @@ N 520 930 520 950 {lab=level1_3}
 C {lab_pin.sym} 520 950 0 1 {name=p110 lab=level1_3}
 C {lab_pin.sym} 520 900 0 1 {name=p111 lab=vss}
 T {min size, off near vdd} 440 962 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 900 0 0 {name=p112 lab=code0}
 N 780 930 780 950 {lab=level1_3}
 C {lab_pin.sym} 780 950 0 1 {name=p113 lab=level1_3}
 N 780 870 780 850 {lab=tap10}
 C {lab_pin.sym} 780 850 0 1 {name=p114 lab=tap10}
 C {lab_pin.sym} 780 900 0 1 {name=p115 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 962 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 962 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1050 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1050 0 0 {name=p116 lab=code0}
 N 520 1020 520 1000 {lab=tap11}
@@ -236,14 +236,14 @@ N 520 1080 520 1100 {lab=level1_3}
 C {lab_pin.sym} 520 1100 0 1 {name=p118 lab=level1_3}
 C {lab_pin.sym} 520 1050 0 1 {name=p119 lab=vss}
 T {min size, off near vdd} 440 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1050 0 0 {name=M16 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1050 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1050 0 0 {name=p120 lab=code0_n}
 N 780 1080 780 1100 {lab=level1_3}
 C {lab_pin.sym} 780 1100 0 1 {name=p121 lab=level1_3}
 N 780 1020 780 1000 {lab=tap11}
 C {lab_pin.sym} 780 1000 0 1 {name=p122 lab=tap11}
 C {lab_pin.sym} 780 1050 0 1 {name=p123 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1112 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1200 0 0 {name=p124 lab=code0_n}
 N 520 1170 520 1150 {lab=tap12}
@@ -252,14 +252,14 @@ N 520 1230 520 1250 {lab=level1_4}
 C {lab_pin.sym} 520 1250 0 1 {name=p126 lab=level1_4}
 C {lab_pin.sym} 520 1200 0 1 {name=p127 lab=vss}
 T {min size, off near vdd} 440 1262 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1200 0 0 {name=M18 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1200 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1200 0 0 {name=p128 lab=code0}
 N 780 1230 780 1250 {lab=level1_4}
 C {lab_pin.sym} 780 1250 0 1 {name=p129 lab=level1_4}
 N 780 1170 780 1150 {lab=tap12}
 C {lab_pin.sym} 780 1150 0 1 {name=p130 lab=tap12}
 C {lab_pin.sym} 780 1200 0 1 {name=p131 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1262 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1262 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1350 0 0 {name=p132 lab=code0}
 N 520 1320 520 1300 {lab=tap13}
@@ -268,14 +268,14 @@ N 520 1380 520 1400 {lab=level1_4}
 C {lab_pin.sym} 520 1400 0 1 {name=p134 lab=level1_4}
 C {lab_pin.sym} 520 1350 0 1 {name=p135 lab=vss}
 T {min size, off near vdd} 440 1412 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1350 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1350 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1350 0 0 {name=p136 lab=code0_n}
 N 780 1380 780 1400 {lab=level1_4}
 C {lab_pin.sym} 780 1400 0 1 {name=p137 lab=level1_4}
 N 780 1320 780 1300 {lab=tap13}
 C {lab_pin.sym} 780 1300 0 1 {name=p138 lab=tap13}
 C {lab_pin.sym} 780 1350 0 1 {name=p139 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1412 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1412 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1500 0 0 {name=p140 lab=code0_n}
 N 520 1470 520 1450 {lab=tap14}
@@ -284,14 +284,14 @@ N 520 1530 520 1550 {lab=level1_5}
 C {lab_pin.sym} 520 1550 0 1 {name=p142 lab=level1_5}
 C {lab_pin.sym} 520 1500 0 1 {name=p143 lab=vss}
 T {min size, off near vdd} 440 1562 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1500 0 0 {name=M22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1500 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1500 0 0 {name=p144 lab=code0}
 N 780 1530 780 1550 {lab=level1_5}
 C {lab_pin.sym} 780 1550 0 1 {name=p145 lab=level1_5}
 N 780 1470 780 1450 {lab=tap14}
 C {lab_pin.sym} 780 1450 0 1 {name=p146 lab=tap14}
 C {lab_pin.sym} 780 1500 0 1 {name=p147 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1562 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1562 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1650 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1650 0 0 {name=p148 lab=code0}
 N 520 1620 520 1600 {lab=tap15}
@@ -300,14 +300,14 @@ N 520 1680 520 1700 {lab=level1_5}
 C {lab_pin.sym} 520 1700 0 1 {name=p150 lab=level1_5}
 C {lab_pin.sym} 520 1650 0 1 {name=p151 lab=vss}
 T {min size, off near vdd} 440 1712 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1650 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1650 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1650 0 0 {name=p152 lab=code0_n}
 N 780 1680 780 1700 {lab=level1_5}
 C {lab_pin.sym} 780 1700 0 1 {name=p153 lab=level1_5}
 N 780 1620 780 1600 {lab=tap15}
 C {lab_pin.sym} 780 1600 0 1 {name=p154 lab=tap15}
 C {lab_pin.sym} 780 1650 0 1 {name=p155 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1712 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1712 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1800 0 0 {name=p156 lab=code0_n}
 N 520 1770 520 1750 {lab=tap16}
@@ -316,14 +316,14 @@ N 520 1830 520 1850 {lab=level1_6}
 C {lab_pin.sym} 520 1850 0 1 {name=p158 lab=level1_6}
 C {lab_pin.sym} 520 1800 0 1 {name=p159 lab=vss}
 T {min size, off near vdd} 440 1862 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1800 0 0 {name=M26 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1800 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1800 0 0 {name=p160 lab=code0}
 N 780 1830 780 1850 {lab=level1_6}
 C {lab_pin.sym} 780 1850 0 1 {name=p161 lab=level1_6}
 N 780 1770 780 1750 {lab=tap16}
 C {lab_pin.sym} 780 1750 0 1 {name=p162 lab=tap16}
 C {lab_pin.sym} 780 1800 0 1 {name=p163 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 1862 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 1862 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1950 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1950 0 0 {name=p164 lab=code0}
 N 520 1920 520 1900 {lab=tap17}
@@ -332,14 +332,14 @@ N 520 1980 520 2000 {lab=level1_6}
 C {lab_pin.sym} 520 2000 0 1 {name=p166 lab=level1_6}
 C {lab_pin.sym} 520 1950 0 1 {name=p167 lab=vss}
 T {min size, off near vdd} 440 2012 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1950 0 0 {name=M28 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1950 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1950 0 0 {name=p168 lab=code0_n}
 N 780 1980 780 2000 {lab=level1_6}
 C {lab_pin.sym} 780 2000 0 1 {name=p169 lab=level1_6}
 N 780 1920 780 1900 {lab=tap17}
 C {lab_pin.sym} 780 1900 0 1 {name=p170 lab=tap17}
 C {lab_pin.sym} 780 1950 0 1 {name=p171 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 2012 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 2012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2100 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2100 0 0 {name=p172 lab=code0_n}
 N 520 2070 520 2050 {lab=tap18}
@@ -348,14 +348,14 @@ N 520 2130 520 2150 {lab=level1_7}
 C {lab_pin.sym} 520 2150 0 1 {name=p174 lab=level1_7}
 C {lab_pin.sym} 520 2100 0 1 {name=p175 lab=vss}
 T {min size, off near vdd} 440 2162 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 2100 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 2100 0 0 {name=M30 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 2100 0 0 {name=p176 lab=code0}
 N 780 2130 780 2150 {lab=level1_7}
 C {lab_pin.sym} 780 2150 0 1 {name=p177 lab=level1_7}
 N 780 2070 780 2050 {lab=tap18}
 C {lab_pin.sym} 780 2050 0 1 {name=p178 lab=tap18}
 C {lab_pin.sym} 780 2100 0 1 {name=p179 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 2162 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 2162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2250 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2250 0 0 {name=p180 lab=code0}
 N 520 2220 520 2200 {lab=tap19}
@@ -364,14 +364,14 @@ N 520 2280 520 2300 {lab=level1_7}
 C {lab_pin.sym} 520 2300 0 1 {name=p182 lab=level1_7}
 C {lab_pin.sym} 520 2250 0 1 {name=p183 lab=vss}
 T {min size, off near vdd} 440 2312 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 2250 0 0 {name=M32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 2250 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 2250 0 0 {name=p184 lab=code0_n}
 N 780 2280 780 2300 {lab=level1_7}
 C {lab_pin.sym} 780 2300 0 1 {name=p185 lab=level1_7}
 N 780 2220 780 2200 {lab=tap19}
 C {lab_pin.sym} 780 2200 0 1 {name=p186 lab=tap19}
 C {lab_pin.sym} 780 2250 0 1 {name=p187 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 700 2312 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 700 2312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=p188 lab=code1_n}
 N 1220 120 1220 100 {lab=level1_0}
@@ -380,14 +380,14 @@ N 1220 180 1220 200 {lab=level2_0}
 C {lab_pin.sym} 1220 200 0 1 {name=p190 lab=level2_0}
 C {lab_pin.sym} 1220 150 0 1 {name=p191 lab=vss}
 T {min size, off near vdd} 1140 212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 150 0 0 {name=M34 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 150 0 0 {name=M34 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 150 0 0 {name=p192 lab=code1}
 N 1480 180 1480 200 {lab=level2_0}
 C {lab_pin.sym} 1480 200 0 1 {name=p193 lab=level2_0}
 N 1480 120 1480 100 {lab=level1_0}
 C {lab_pin.sym} 1480 100 0 1 {name=p194 lab=level1_0}
 C {lab_pin.sym} 1480 150 0 1 {name=p195 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 212 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 450 0 0 {name=p196 lab=code1}
 N 1220 420 1220 400 {lab=level1_1}
@@ -396,14 +396,14 @@ N 1220 480 1220 500 {lab=level2_0}
 C {lab_pin.sym} 1220 500 0 1 {name=p198 lab=level2_0}
 C {lab_pin.sym} 1220 450 0 1 {name=p199 lab=vss}
 T {min size, off near vdd} 1140 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 450 0 0 {name=M36 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 450 0 0 {name=M36 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 450 0 0 {name=p200 lab=code1_n}
 N 1480 480 1480 500 {lab=level2_0}
 C {lab_pin.sym} 1480 500 0 1 {name=p201 lab=level2_0}
 N 1480 420 1480 400 {lab=level1_1}
 C {lab_pin.sym} 1480 400 0 1 {name=p202 lab=level1_1}
 C {lab_pin.sym} 1480 450 0 1 {name=p203 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 512 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=p204 lab=code1_n}
 N 1220 720 1220 700 {lab=level1_2}
@@ -412,14 +412,14 @@ N 1220 780 1220 800 {lab=level2_1}
 C {lab_pin.sym} 1220 800 0 1 {name=p206 lab=level2_1}
 C {lab_pin.sym} 1220 750 0 1 {name=p207 lab=vss}
 T {min size, off near vdd} 1140 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 750 0 0 {name=M38 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 750 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=p208 lab=code1}
 N 1480 780 1480 800 {lab=level2_1}
 C {lab_pin.sym} 1480 800 0 1 {name=p209 lab=level2_1}
 N 1480 720 1480 700 {lab=level1_2}
 C {lab_pin.sym} 1480 700 0 1 {name=p210 lab=level1_2}
 C {lab_pin.sym} 1480 750 0 1 {name=p211 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 812 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 812 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1050 0 0 {name=p212 lab=code1}
 N 1220 1020 1220 1000 {lab=level1_3}
@@ -428,14 +428,14 @@ N 1220 1080 1220 1100 {lab=level2_1}
 C {lab_pin.sym} 1220 1100 0 1 {name=p214 lab=level2_1}
 C {lab_pin.sym} 1220 1050 0 1 {name=p215 lab=vss}
 T {min size, off near vdd} 1140 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1050 0 0 {name=M40 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1050 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 1050 0 0 {name=p216 lab=code1_n}
 N 1480 1080 1480 1100 {lab=level2_1}
 C {lab_pin.sym} 1480 1100 0 1 {name=p217 lab=level2_1}
 N 1480 1020 1480 1000 {lab=level1_3}
 C {lab_pin.sym} 1480 1000 0 1 {name=p218 lab=level1_3}
 C {lab_pin.sym} 1480 1050 0 1 {name=p219 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 1112 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1350 0 0 {name=p220 lab=code1_n}
 N 1220 1320 1220 1300 {lab=level1_4}
@@ -444,14 +444,14 @@ N 1220 1380 1220 1400 {lab=level2_2}
 C {lab_pin.sym} 1220 1400 0 1 {name=p222 lab=level2_2}
 C {lab_pin.sym} 1220 1350 0 1 {name=p223 lab=vss}
 T {min size, off near vdd} 1140 1412 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1350 0 0 {name=M42 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1350 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 1350 0 0 {name=p224 lab=code1}
 N 1480 1380 1480 1400 {lab=level2_2}
 C {lab_pin.sym} 1480 1400 0 1 {name=p225 lab=level2_2}
 N 1480 1320 1480 1300 {lab=level1_4}
 C {lab_pin.sym} 1480 1300 0 1 {name=p226 lab=level1_4}
 C {lab_pin.sym} 1480 1350 0 1 {name=p227 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 1412 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 1412 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1650 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1650 0 0 {name=p228 lab=code1}
 N 1220 1620 1220 1600 {lab=level1_5}
@@ -460,14 +460,14 @@ N 1220 1680 1220 1700 {lab=level2_2}
 C {lab_pin.sym} 1220 1700 0 1 {name=p230 lab=level2_2}
 C {lab_pin.sym} 1220 1650 0 1 {name=p231 lab=vss}
 T {min size, off near vdd} 1140 1712 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1650 0 0 {name=M44 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1650 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 1650 0 0 {name=p232 lab=code1_n}
 N 1480 1680 1480 1700 {lab=level2_2}
 C {lab_pin.sym} 1480 1700 0 1 {name=p233 lab=level2_2}
 N 1480 1620 1480 1600 {lab=level1_5}
 C {lab_pin.sym} 1480 1600 0 1 {name=p234 lab=level1_5}
 C {lab_pin.sym} 1480 1650 0 1 {name=p235 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 1712 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 1712 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1950 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1950 0 0 {name=p236 lab=code1_n}
 N 1220 1920 1220 1900 {lab=level1_6}
@@ -476,14 +476,14 @@ N 1220 1980 1220 2000 {lab=level2_3}
 C {lab_pin.sym} 1220 2000 0 1 {name=p238 lab=level2_3}
 C {lab_pin.sym} 1220 1950 0 1 {name=p239 lab=vss}
 T {min size, off near vdd} 1140 2012 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1950 0 0 {name=M46 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1950 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 1950 0 0 {name=p240 lab=code1}
 N 1480 1980 1480 2000 {lab=level2_3}
 C {lab_pin.sym} 1480 2000 0 1 {name=p241 lab=level2_3}
 N 1480 1920 1480 1900 {lab=level1_6}
 C {lab_pin.sym} 1480 1900 0 1 {name=p242 lab=level1_6}
 C {lab_pin.sym} 1480 1950 0 1 {name=p243 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 2012 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 2012 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2250 0 0 {name=p244 lab=code1}
 N 1220 2220 1220 2200 {lab=level1_7}
@@ -492,14 +492,14 @@ N 1220 2280 1220 2300 {lab=level2_3}
 C {lab_pin.sym} 1220 2300 0 1 {name=p246 lab=level2_3}
 C {lab_pin.sym} 1220 2250 0 1 {name=p247 lab=vss}
 T {min size, off near vdd} 1140 2312 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2250 0 0 {name=M48 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2250 0 0 {name=M48 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 2250 0 0 {name=p248 lab=code1_n}
 N 1480 2280 1480 2300 {lab=level2_3}
 C {lab_pin.sym} 1480 2300 0 1 {name=p249 lab=level2_3}
 N 1480 2220 1480 2200 {lab=level1_7}
 C {lab_pin.sym} 1480 2200 0 1 {name=p250 lab=level1_7}
 C {lab_pin.sym} 1480 2250 0 1 {name=p251 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 1400 2312 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 1400 2312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 450 0 0 {name=p252 lab=code2_n}
 N 1920 420 1920 400 {lab=level2_0}
@@ -508,14 +508,14 @@ N 1920 480 1920 500 {lab=level3_0}
 C {lab_pin.sym} 1920 500 0 1 {name=p254 lab=level3_0}
 C {lab_pin.sym} 1920 450 0 1 {name=p255 lab=vss}
 T {min size, off near vdd} 1840 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 450 0 0 {name=M50 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 450 0 0 {name=M50 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 450 0 0 {name=p256 lab=code2}
 N 2180 480 2180 500 {lab=level3_0}
 C {lab_pin.sym} 2180 500 0 1 {name=p257 lab=level3_0}
 N 2180 420 2180 400 {lab=level2_0}
 C {lab_pin.sym} 2180 400 0 1 {name=p258 lab=level2_0}
 C {lab_pin.sym} 2180 450 0 1 {name=p259 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2100 512 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2100 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1050 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1050 0 0 {name=p260 lab=code2}
 N 1920 1020 1920 1000 {lab=level2_1}
@@ -524,14 +524,14 @@ N 1920 1080 1920 1100 {lab=level3_0}
 C {lab_pin.sym} 1920 1100 0 1 {name=p262 lab=level3_0}
 C {lab_pin.sym} 1920 1050 0 1 {name=p263 lab=vss}
 T {min size, off near vdd} 1840 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1050 0 0 {name=M52 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1050 0 0 {name=M52 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1050 0 0 {name=p264 lab=code2_n}
 N 2180 1080 2180 1100 {lab=level3_0}
 C {lab_pin.sym} 2180 1100 0 1 {name=p265 lab=level3_0}
 N 2180 1020 2180 1000 {lab=level2_1}
 C {lab_pin.sym} 2180 1000 0 1 {name=p266 lab=level2_1}
 C {lab_pin.sym} 2180 1050 0 1 {name=p267 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2100 1112 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2100 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1650 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1650 0 0 {name=p268 lab=code2_n}
 N 1920 1620 1920 1600 {lab=level2_2}
@@ -540,14 +540,14 @@ N 1920 1680 1920 1700 {lab=level3_1}
 C {lab_pin.sym} 1920 1700 0 1 {name=p270 lab=level3_1}
 C {lab_pin.sym} 1920 1650 0 1 {name=p271 lab=vss}
 T {min size, off near vdd} 1840 1712 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1650 0 0 {name=M54 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1650 0 0 {name=M54 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1650 0 0 {name=p272 lab=code2}
 N 2180 1680 2180 1700 {lab=level3_1}
 C {lab_pin.sym} 2180 1700 0 1 {name=p273 lab=level3_1}
 N 2180 1620 2180 1600 {lab=level2_2}
 C {lab_pin.sym} 2180 1600 0 1 {name=p274 lab=level2_2}
 C {lab_pin.sym} 2180 1650 0 1 {name=p275 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2100 1712 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2100 1712 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2250 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2250 0 0 {name=p276 lab=code2}
 N 1920 2220 1920 2200 {lab=level2_3}
@@ -556,14 +556,14 @@ N 1920 2280 1920 2300 {lab=level3_1}
 C {lab_pin.sym} 1920 2300 0 1 {name=p278 lab=level3_1}
 C {lab_pin.sym} 1920 2250 0 1 {name=p279 lab=vss}
 T {min size, off near vdd} 1840 2312 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2250 0 0 {name=M56 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2250 0 0 {name=M56 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 2250 0 0 {name=p280 lab=code2_n}
 N 2180 2280 2180 2300 {lab=level3_1}
 C {lab_pin.sym} 2180 2300 0 1 {name=p281 lab=level3_1}
 N 2180 2220 2180 2200 {lab=level2_3}
 C {lab_pin.sym} 2180 2200 0 1 {name=p282 lab=level2_3}
 C {lab_pin.sym} 2180 2250 0 1 {name=p283 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2100 2312 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2100 2312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 1050 0 0 {name=p284 lab=code3_n}
 N 2620 1020 2620 1000 {lab=level3_0}
@@ -572,14 +572,14 @@ N 2620 1080 2620 1100 {lab=select}
 C {lab_pin.sym} 2620 1100 0 1 {name=p286 lab=select}
 C {lab_pin.sym} 2620 1050 0 1 {name=p287 lab=vss}
 T {min size, off near vdd} 2540 1112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 1050 0 0 {name=M58 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 1050 0 0 {name=M58 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2840 1050 0 0 {name=p288 lab=code3}
 N 2880 1080 2880 1100 {lab=select}
 C {lab_pin.sym} 2880 1100 0 1 {name=p289 lab=select}
 N 2880 1020 2880 1000 {lab=level3_0}
 C {lab_pin.sym} 2880 1000 0 1 {name=p290 lab=level3_0}
 C {lab_pin.sym} 2880 1050 0 1 {name=p291 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2800 1112 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2800 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2250 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 2250 0 0 {name=p292 lab=code3}
 N 2620 2220 2620 2200 {lab=level3_1}
@@ -588,14 +588,14 @@ N 2620 2280 2620 2300 {lab=select}
 C {lab_pin.sym} 2620 2300 0 1 {name=p294 lab=select}
 C {lab_pin.sym} 2620 2250 0 1 {name=p295 lab=vss}
 T {min size, off near vdd} 2540 2312 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 2250 0 0 {name=M60 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 2250 0 0 {name=M60 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2840 2250 0 0 {name=p296 lab=code3_n}
 N 2880 2280 2880 2300 {lab=select}
 C {lab_pin.sym} 2880 2300 0 1 {name=p297 lab=select}
 N 2880 2220 2880 2200 {lab=level3_1}
 C {lab_pin.sym} 2880 2200 0 1 {name=p298 lab=level3_1}
 C {lab_pin.sym} 2880 2250 0 1 {name=p299 lab=vdd}
-T {wide, taps near vdd leave little overdrive} 2800 2312 0 0 0.2 0.2 {}
+T {wide, taps near vdd leave little overdrive; one finger fits the tap pitch} 2800 2312 0 0 0.2 0.2 {}
 T {hold switch and filter} 3320 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 0 0 0 {name=p300 lab=freeze_n}
@@ -711,10 +711,14 @@ N 4800 190 4800 210 {lab=vss}
 C {lab_pin.sym} 4800 210 0 1 {name=p411 lab=vss}
 C {lab_pin.sym} 4800 160 0 1 {name=p412 lab=vss}
 T {empties the stretch cap within a gate delay, against the weak pmos} 4880 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 330 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4800 300 0 0 {name=p413 lab=stretch_n}
-C {lab_pin.sym} 4800 360 0 0 {name=p414 lab=vss}
-T {50 fF stretch cap} 4880 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 330 0 0 {name=M90 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4760 330 0 0 {name=p413 lab=stretch_n}
+N 4800 300 4800 280 {lab=vdd}
+C {lab_pin.sym} 4800 280 0 1 {name=p414 lab=vdd}
+N 4800 360 4800 380 {lab=vdd}
+C {lab_pin.sym} 4800 380 0 1 {name=p471 lab=vdd}
+C {lab_pin.sym} 4800 330 0 1 {name=p472 lab=vdd}
+T {stretch cap, a pmos to vdd: inverted over the whole ramp up to the nor threshold} 4880 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5300 0 0 0 {name=M76 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 0 0 0 {name=p415 lab=stuck}
 N 5320 -30 5320 -50 {lab=vdd}
