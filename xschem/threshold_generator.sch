@@ -617,10 +617,10 @@ C {sg13g2_pr/rppd.sym} 3440 600 0 0 {name=R28 w=0.5e-6 l=19.4e-6 model=rppd body
 C {lab_pin.sym} 3440 570 0 0 {name=p314 lab=held}
 C {lab_pin.sym} 3440 630 0 0 {name=p315 lab=vth}
 T {10 kohm, 20 ns with the 2 pF cap} 3620 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3440 800 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3440 800 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 3440 770 0 0 {name=p316 lab=vth}
 C {lab_pin.sym} 3440 830 0 0 {name=p317 lab=vdd}
-T {2 pF to vdd, holds vth during an event; vth starts high at power-up and follows the supply as sig does} 3620 795 0 0 0.2 0.2 {}
+T {2 pF to vdd in two squares, as a cap_cmim side is at most 30 um; holds vth during an event and follows the supply as sig does} 3620 795 0 0 0.2 0.2 {}
 T {code complements} 3320 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 1120 0 0 {name=p318 lab=code0}
@@ -719,7 +719,7 @@ N 4800 360 4800 380 {lab=vdd}
 C {lab_pin.sym} 4800 380 0 1 {name=p471 lab=vdd}
 C {lab_pin.sym} 4800 330 0 1 {name=p472 lab=vdd}
 T {stretch cap, a pmos to vdd: inverted over the whole ramp up to the nor threshold} 4880 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 0 0 0 {name=M76 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 0 0 0 {name=M76 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 0 0 0 {name=p415 lab=stuck}
 N 5320 -30 5320 -50 {lab=vdd}
 C {lab_pin.sym} 5320 -50 0 1 {name=p416 lab=vdd}
@@ -727,7 +727,7 @@ N 5320 30 5320 50 {lab=nor_mid}
 C {lab_pin.sym} 5320 50 0 1 {name=p417 lab=nor_mid}
 C {lab_pin.sym} 5320 0 0 1 {name=p418 lab=vdd}
 T {nor of stretch_n and stuck, series pmos twice as wide} 5400 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 120 0 0 {name=M82 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 120 0 0 {name=M82 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 120 0 0 {name=p439 lab=stretch_n}
 N 5320 90 5320 70 {lab=nor_mid}
 C {lab_pin.sym} 5320 70 0 1 {name=p440 lab=nor_mid}
