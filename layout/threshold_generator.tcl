@@ -1,0 +1,607 @@
+# threshold_generator: string, code tree, hold switch, stretcher, timeout and filter
+# run in build/layout; writes threshold_generator.mag, its device cells and threshold_generator.gds
+
+file delete -force threshold_generator.mag
+load threshold_generator
+units microns
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a 0.26 um square via centred on x y
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# vertical and horizontal wires of width w centred on a line
+proc vwire {layer x y1 y2 {w 0.26}} {
+    rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
+}
+proc hwire {layer y x1 x2 {w 0.26}} {
+    rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]
+}
+
+# a device from the kit's generator with its cell origin at ox oy; llx lly is the generated
+# cell's lower-left corner relative to its origin, which the generator fixes for each variant
+proc device {name type ox oy llx lly params} {
+    box [expr {$ox + $llx}]um [expr {$oy + $lly}]um [expr {$ox + $llx}]um [expr {$oy + $lly}]um
+    eval magic::gencell sg13g2::$type $name $params viasrc 0 viadrn 0 viagate 0
+}
+
+# mos variants: origin offsets of the source and drain stripes (sd) and of the gate pad (g)
+# nmos 0.5/0.13 topc: ll -0.405 -0.525, sd -0.095, g +0.375; botc: sd +0.095, g -0.375
+# pmos 4/0.13 topc: ll -0.715 -2.405, sd -0.095, g +2.125; botc: ll -0.715 -2.275, sd +0.095, g -2.125
+# pmos 1/0.13 botc: ll -0.715 -0.775, sd +0.095, g -0.625
+# source at +0.255 and drain at -0.255 from the gate, in every one-finger 0.13 um device
+
+# ---------------------------------------------------------------------------------------------
+# resistor string
+# ---------------------------------------------------------------------------------------------
+
+# 27 equal units in one row, one orientation, inside one substrate ring: units 1 to 25 are the
+# string, 0 and 26 the dummies; unit i sits at x = sx - 19.24 + 1.48 i
+set sx 21.0
+set sy 29.6
+box [expr {$sx - 20.48}]um [expr {$sy - 2.97}]um [expr {$sx - 20.48}]um [expr {$sy - 2.97}]um
+magic::gencell sg13g2::rppd string w 1 l 3.6 bar 0 guard 1 vias 0 nx 27
+
+proc ux {i} { global sx; return [expr {$sx - 19.24 + 1.48 * $i}] }
+set top_lo [expr {$sy + 1.895}]
+set top_hi [expr {$sy + 2.185}]
+set top_y [expr {$sy + 2.04}]
+set bot_lo [expr {$sy - 2.185}]
+set bot_hi [expr {$sy - 1.895}]
+set bot_y [expr {$sy - 2.04}]
+
+# series chain: odd taps join the tops of units k and k + 1, even taps their bottoms, so the
+# string zigzags with sig at the bottom of unit 1 and vdd at the top of unit 25
+for {set k 1} {$k <= 25} {incr k 2} {
+    rect metal1 [expr {[ux $k] - 0.48}] $top_lo [expr {[ux [expr {$k + 1}]] + 0.48}] $top_hi
+}
+for {set k 0} {$k <= 24} {incr k 2} {
+    rect metal1 [expr {[ux $k] - 0.48}] $bot_lo [expr {[ux [expr {$k + 1}]] + 0.48}] $bot_hi
+}
+
+# dummies: unit 0 shorted to sig and unit 26 to vdd, each by a metal2 strap over its own body
+rect metal1 [expr {[ux 0] - 0.48}] $top_lo [expr {[ux 0] + 0.48}] $top_hi
+rect metal1 [expr {[ux 26] - 0.48}] $bot_lo [expr {[ux 26] + 0.48}] $bot_hi
+foreach i {0 26} {
+    via via1 [ux $i] $top_y
+    via via1 [ux $i] $bot_y
+    vwire metal2 [ux $i] [expr {$bot_y - 0.23}] [expr {$top_y + 0.23}]
+}
+
+# taps 4 to 19 leave the string on metal2 at the middle of their joint, x = tapx k
+proc tapx {k} { return [expr {[ux $k] + 0.74}] }
+
+# ---------------------------------------------------------------------------------------------
+# code tree: three rows of transmission gates, pmos above nmos in every column
+# ---------------------------------------------------------------------------------------------
+
+# each row carries four metal1 gate lines: the code bit on the one above the nmos and the one
+# below the pmos, its complement below the nmos and above the pmos; a device is generated with
+# its gate contact on the side of its own signal only
+proc row_lines {yn yp x1 x2} {
+    hwire metal1 [expr {$yn - 0.55}] $x1 $x2 0.2
+    hwire metal1 [expr {$yn + 0.55}] $x1 $x2 0.2
+    hwire metal1 [expr {$yp - 2.3}] $x1 $x2 0.2
+    hwire metal1 [expr {$yp + 2.3}] $x1 $x2 0.2
+}
+
+# supply rails with their taps: vdd over an n-tap strip in the row's well, vss over a p-tap strip
+proc row_rails {yn yp x1 x2} {
+    rect nwell [expr {$x1 - 0.3}] [expr {$yp - 2.31}] [expr {$x2 + 0.3}] [expr {$yp + 3.45}]
+    hwire metal1 [expr {$yp + 2.85}] $x1 $x2 0.4
+    rect nsd [expr {$x1 + 0.2}] [expr {$yp + 2.6}] [expr {$x2 - 0.2}] [expr {$yp + 3.1}]
+    rect nsc [expr {$x1 + 0.3}] [expr {$yp + 2.7}] [expr {$x2 - 0.3}] [expr {$yp + 3.0}]
+    hwire metal1 [expr {$yn - 1.1}] $x1 $x2 0.4
+    rect psd [expr {$x1 + 0.2}] [expr {$yn - 1.35}] [expr {$x2 - 0.2}] [expr {$yn - 0.85}]
+    rect psc [expr {$x1 + 0.3}] [expr {$yn - 1.25}] [expr {$x2 - 0.3}] [expr {$yn - 0.95}]
+}
+
+# a transmission gate with its gate at x: nmos and pmos sources joined by a metal2 line at
+# x + 0.255, drains at x - 0.255; nside and pside say which side each gate contact is on
+proc tgate {name x yn yp nside pside} {
+    if {$nside eq "top"} {
+        device ${name}n sg13_lv_nmos $x [expr {$yn + 0.095}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+    } else {
+        device ${name}n sg13_lv_nmos $x [expr {$yn - 0.095}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 0 botc 1}
+    }
+    if {$pside eq "top"} {
+        device ${name}p sg13_lv_pmos $x [expr {$yp + 0.095}] -0.715 -2.405 {w 4 l 0.13 nf 1 topc 1 botc 0}
+    } else {
+        device ${name}p sg13_lv_pmos $x [expr {$yp - 0.095}] -0.715 -2.275 {w 4 l 0.13 nf 1 topc 0 botc 1}
+    }
+    foreach dx {-0.255 0.255} {
+        via via1 [expr {$x + $dx}] $yn
+        via via1 [expr {$x + $dx}] $yp
+    }
+}
+
+# an inverter from the code bit to its complement, and the strap that joins the row's two code
+# bit lines one column to its right
+proc code_inverter {name x yn yp} {
+    device ${name}n sg13_lv_nmos $x [expr {$yn + 0.095}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+    device ${name}p sg13_lv_pmos $x [expr {$yp - 1.595}] -0.715 -0.775 {w 1 l 0.13 nf 1 topc 0 botc 1}
+    set d [expr {$x - 0.255}]
+    set s [expr {$x + 0.255}]
+    via via1 $d $yn
+    via via1 $d [expr {$yp - 1.5}]
+    via via1 $d [expr {$yn - 0.55}]
+    via via1 $d [expr {$yp + 2.3}]
+    vwire metal2 $d [expr {$yn - 0.78}] [expr {$yp + 2.53}]
+    via via1 $s $yn
+    via via1 $s [expr {$yn - 1.1}]
+    vwire metal2 $s [expr {$yn - 1.33}] [expr {$yn + 0.23}]
+    via via1 $s [expr {$yp - 1.5}]
+    via via1 $s [expr {$yp + 2.85}]
+    vwire metal2 $s [expr {$yp - 1.73}] [expr {$yp + 3.08}]
+    set strap [expr {$x + 1.48}]
+    via via1 $strap [expr {$yn + 0.55}]
+    via via1 $strap [expr {$yp - 2.3}]
+    vwire metal2 $strap [expr {$yn + 0.32}] [expr {$yp - 2.07}]
+    return $strap
+}
+
+# row heights: the pmos 3.3 um above the nmos clears the well, rows 5.4 um apart
+set yp_a [expr {$sy - 7.02}]
+set yn_a [expr {$yp_a - 3.3}]
+set yp_b [expr {$yn_a - 5.4}]
+set yn_b [expr {$yp_b - 3.3}]
+set yp_c [expr {$yn_b - 5.4}]
+set yn_c [expr {$yp_c - 3.3}]
+
+# row a, first level: one gate under each tap 4 to 19, its source line running straight up to
+# the tap; even taps pass when code0 is low (nmos gate code0_n below, pmos gate code0 below)
+set inv_a [expr {[tapx 4] - 0.255 - 2.96}]
+set strap_a [code_inverter invert0 $inv_a $yn_a $yp_a]
+for {set k 4} {$k <= 19} {incr k} {
+    set x [expr {[tapx $k] - 0.255}]
+    if {$k % 2 == 0} {
+        tgate level1_$k $x $yn_a $yp_a bot bot
+        vwire metal2 [tapx $k] [expr {$yn_a - 0.23}] [expr {$bot_y + 0.23}]
+        via via1 [tapx $k] $bot_y
+    } else {
+        tgate level1_$k $x $yn_a $yp_a top top
+        vwire metal2 [tapx $k] [expr {$yn_a - 0.23}] [expr {$top_y + 0.23}]
+        via via1 [tapx $k] $top_y
+    }
+}
+set end_a [expr {[tapx 19] + 0.6}]
+row_lines $yn_a $yp_a [expr {$inv_a - 0.6}] $end_a
+row_rails $yn_a $yp_a [expr {$inv_a - 0.6}] $end_a
+
+# first-level outputs: the drains of taps 4 + 2i and 5 + 2i meet on metal3 under row a, and
+# the line of tap 4 + 2i runs on as the source of its second-level gate in row b
+set join_a [expr {$yn_a - 1.75}]
+for {set i 0} {$i < 8} {incr i} {
+    set d0 [expr {[tapx [expr {4 + 2*$i}]] - 0.51}]
+    set d1 [expr {[tapx [expr {5 + 2*$i}]] - 0.51}]
+    vwire metal2 $d1 [expr {$join_a - 0.23}] [expr {$yp_a + 0.23}]
+    vwire metal2 $d0 [expr {$yn_b - 0.23}] [expr {$yp_a + 0.23}]
+    via via2 $d0 $join_a
+    via via2 $d1 $join_a
+    hwire metal3 $join_a [expr {$d0 - 0.23}] [expr {$d1 + 0.23}]
+}
+
+# row b, second level: gate i under the pair of taps 4 + 2i and 5 + 2i
+set inv_b [expr {[tapx 4] - 0.765 - 2.96}]
+set strap_b [code_inverter invert1 $inv_b $yn_b $yp_b]
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {[tapx [expr {4 + 2*$i}]] - 0.765}]
+    if {$i % 2 == 0} {
+        tgate level2_$i $x $yn_b $yp_b bot bot
+    } else {
+        tgate level2_$i $x $yn_b $yp_b top top
+    }
+}
+set end_b [expr {[tapx 18] - 0.765 + 0.6}]
+row_lines $yn_b $yp_b [expr {$inv_b - 0.6}] $end_b
+row_rails $yn_b $yp_b [expr {$inv_b - 0.6}] $end_b
+
+set join_b [expr {$yn_b - 1.75}]
+for {set m 0} {$m < 4} {incr m} {
+    set d0 [expr {[tapx [expr {4 + 4*$m}]] - 1.02}]
+    set d1 [expr {[tapx [expr {6 + 4*$m}]] - 1.02}]
+    vwire metal2 $d1 [expr {$join_b - 0.23}] [expr {$yp_b + 0.23}]
+    vwire metal2 $d0 [expr {$yn_c - 0.23}] [expr {$yp_b + 0.23}]
+    via via2 $d0 $join_b
+    via via2 $d1 $join_b
+    hwire metal3 $join_b [expr {$d0 - 0.23}] [expr {$d1 + 0.23}]
+}
+
+# row c, third level under the second-level outputs, and the two fourth-level gates to their
+# right with their own code3 lines and inverter
+set inv_c [expr {[tapx 4] - 1.275 - 2.96}]
+set strap_c [code_inverter invert2 $inv_c $yn_c $yp_c]
+for {set m 0} {$m < 4} {incr m} {
+    set x [expr {[tapx [expr {4 + 4*$m}]] - 1.275}]
+    if {$m % 2 == 0} {
+        tgate level3_$m $x $yn_c $yp_c bot bot
+    } else {
+        tgate level3_$m $x $yn_c $yp_c top top
+    }
+}
+set x3 [expr {[tapx 16] - 1.275}]
+set end_c [expr {$x3 + 0.6}]
+row_lines $yn_c $yp_c [expr {$inv_c - 0.6}] $end_c
+
+set fourth_a [expr {$x3 + 2.96}]
+set fourth_b [expr {$fourth_a + 1.48}]
+tgate level4_0 $fourth_a $yn_c $yp_c bot bot
+tgate level4_1 $fourth_b $yn_c $yp_c top top
+set inv_d [expr {$fourth_b + 1.48}]
+set strap_d [code_inverter invert3 $inv_d $yn_c $yp_c]
+row_lines $yn_c $yp_c [expr {$fourth_a - 0.6}] [expr {$strap_d + 0.6}]
+row_rails $yn_c $yp_c [expr {$inv_c - 0.6}] [expr {$strap_d + 0.6}]
+
+# third-level outputs to the fourth-level sources, and both fourth-level drains (select), on
+# metal3 tracks under row c
+set track1 [expr {$yn_c - 1.75}]
+set track2 [expr {$yn_c - 2.25}]
+set track3 [expr {$yn_c - 2.75}]
+set l3 {}
+for {set m 0} {$m < 4} {incr m} {
+    lappend l3 [expr {[tapx [expr {4 + 4*$m}]] - 1.53}]
+}
+foreach m {0 1} {
+    set d [lindex $l3 $m]
+    vwire metal2 $d [expr {$track1 - 0.23}] [expr {$yp_c + 0.23}]
+    via via2 $d $track1
+}
+foreach m {2 3} {
+    set d [lindex $l3 $m]
+    vwire metal2 $d [expr {$track2 - 0.23}] [expr {$yp_c + 0.23}]
+    via via2 $d $track2
+}
+set s4a [expr {$fourth_a + 0.255}]
+set s4b [expr {$fourth_b + 0.255}]
+vwire metal2 $s4a [expr {$track1 - 0.23}] [expr {$yp_c + 0.23}]
+via via2 $s4a $track1
+vwire metal2 $s4b [expr {$track2 - 0.23}] [expr {$yp_c + 0.23}]
+via via2 $s4b $track2
+hwire metal3 $track1 [expr {[lindex $l3 0] - 0.23}] [expr {$s4a + 0.23}]
+hwire metal3 $track2 [expr {[lindex $l3 2] - 0.23}] [expr {$s4b + 0.23}]
+set d4a [expr {$fourth_a - 0.255}]
+set d4b [expr {$fourth_b - 0.255}]
+foreach d [list $d4a $d4b] {
+    vwire metal2 $d [expr {$track3 - 0.23}] [expr {$yp_c + 0.23}]
+    via via2 $d $track3
+}
+
+# select runs on metal3 from under row c to the hold switch
+set xsel 47.255
+hwire metal3 $track3 [expr {$d4a - 0.23}] [expr {$xsel + 0.13}]
+
+# ---------------------------------------------------------------------------------------------
+# hold switch, stretcher, nor, timeout: one row of columns at the height of row b, right of
+# the tree; each column has its pmos gate contact below the pmos and its nmos gate contact above
+# the nmos, so a metal1 strap joins them where they share a gate
+# ---------------------------------------------------------------------------------------------
+
+set yl_n $yn_b
+set yl_p $yp_b
+set pl [expr {$yl_n + 1.08}]
+set nl [expr {$yl_n + 0.47}]
+set ym [expr {$yl_n + 0.8}]
+set vdd_l [expr {$yl_p + 2.85}]
+set vss_l [expr {$yl_n - 2.5}]
+set lx1 34.7
+set lx2 55.6
+
+rect nwell $lx1 [expr {$pl - 0.15}] $lx2 [expr {$yl_p + 3.45}]
+hwire metal1 $vdd_l $lx1 $lx2 0.4
+rect nsd [expr {$lx1 + 0.4}] [expr {$vdd_l - 0.25}] [expr {$lx2 - 0.4}] [expr {$vdd_l + 0.25}]
+rect nsc [expr {$lx1 + 0.5}] [expr {$vdd_l - 0.15}] [expr {$lx2 - 0.5}] [expr {$vdd_l + 0.15}]
+hwire metal1 $vss_l $lx1 $lx2 0.4
+rect psd [expr {$lx1 + 0.2}] [expr {$vss_l - 0.25}] [expr {$lx2 - 0.2}] [expr {$vss_l + 0.25}]
+rect psc [expr {$lx1 + 0.3}] [expr {$vss_l - 0.15}] [expr {$lx2 - 0.3}] [expr {$vss_l + 0.15}]
+
+# metal3 tracks over the row, one for each net that crosses columns
+set t_freeze [expr {$yl_n + 1.7}]
+set t_freeze_n [expr {$yl_n + 2.2}]
+set t_stuck [expr {$yl_n + 2.7}]
+set t_stuck_n [expr {$yl_n + 3.2}]
+set t_hold [expr {$yl_n + 3.7}]
+set t_stretch_n [expr {$yl_n + 4.2}]
+set t_held [expr {$yl_n + 4.7}]
+
+# a metal2 riser from y1 to a track, with its vias
+proc riser {x y1 track} {
+    via via1 $x $y1
+    via via2 $x $track
+    if {$track > $y1} {
+        vwire metal2 $x [expr {$y1 - 0.23}] [expr {$track + 0.23}]
+    } else {
+        vwire metal2 $x [expr {$track - 0.23}] [expr {$y1 + 0.23}]
+    }
+}
+
+# a shared gate: strap from the nmos pad to the pmos pad, stub to a riser at x + 1
+proc shared_gate {x track} {
+    global nl pl ym
+    vwire metal1 $x [expr {$nl - 0.08}] [expr {$pl + 0.08}]
+    hwire metal1 $ym $x [expr {$x + 1.23}] 0.26
+    rect metal1 [expr {$x + 0.87}] [expr {$ym - 0.25}] [expr {$x + 1.13}] [expr {$ym + 0.25}]
+    riser [expr {$x + 1.0}] $ym $track
+}
+
+# supply connections from a stripe to a rail on metal2
+proc to_rail {x y rail} {
+    via via1 $x $y
+    via via1 $x $rail
+    if {$rail > $y} {
+        vwire metal2 $x [expr {$y - 0.23}] [expr {$rail + 0.23}]
+    } else {
+        vwire metal2 $x [expr {$rail - 0.23}] [expr {$y + 0.23}]
+    }
+}
+
+# column 0, x 36: M84 charges stuck_n while hold is low, M89 lets M85 discharge it
+set x 36.0
+device M84 sg13_lv_pmos $x [expr {$pl + 0.375}] -0.715 -0.525 {w 0.5 l 0.13 nf 1 topc 0 botc 1}
+device M89 sg13_lv_nmos $x [expr {$nl - 0.235}] -0.435 -0.39 {w 0.15 l 0.13 nf 1 topc 1 botc 0}
+set p84 [expr {$pl + 0.47}]
+set n89 [expr {$nl - 0.37}]
+shared_gate $x $t_hold
+riser [expr {$x - 0.255}] $p84 $t_stuck_n
+to_rail [expr {$x + 0.255}] $p84 $vdd_l
+rect metal1 [expr {$x - 0.415}] [expr {$n89 - 0.35}] [expr {$x - 0.155}] [expr {$n89 + 0.08}]
+rect metal1 [expr {$x + 0.155}] [expr {$n89 - 0.35}] [expr {$x + 0.415}] [expr {$n89 + 0.08}]
+to_rail [expr {$x + 0.285}] [expr {$n89 - 0.15}] $vss_l
+set timing_x [expr {$x - 0.285}]
+via via1 $timing_x [expr {$n89 - 0.15}]
+
+# column 1, x 38: timeout inverter M87, M88 from stuck_n to stuck
+set x 38.0
+device M87 sg13_lv_pmos $x [expr {$pl + 0.625}] -0.715 -0.775 {w 1 l 0.13 nf 1 topc 0 botc 1}
+device M88 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+set p87 [expr {$pl + 0.72}]
+set n88 [expr {$nl - 0.47}]
+shared_gate $x $t_stuck_n
+via via1 [expr {$x - 0.255}] $n88
+via via1 [expr {$x - 0.255}] $p87
+vwire metal2 [expr {$x - 0.255}] [expr {$n88 - 0.23}] [expr {$t_stuck + 0.23}]
+via via2 [expr {$x - 0.255}] $t_stuck
+to_rail [expr {$x + 0.255}] $p87 $vdd_l
+to_rail [expr {$x + 0.255}] $n88 $vss_l
+
+# columns 2 and 3, x 40 and 42: the nor; M76 and M82 in series from vdd to freeze, their
+# joint nor_mid a metal1 strap between the facing stripes
+set x 40.0
+device M76 sg13_lv_pmos $x [expr {$pl + 2.125}] -0.715 -2.275 {w 4 l 0.13 nf 1 topc 0 botc 1}
+device M83 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+shared_gate $x $t_stuck
+to_rail [expr {$x - 0.255}] $yl_p $vdd_l
+to_rail [expr {$x - 0.255}] $yl_n $vss_l
+riser [expr {$x + 0.255}] $yl_n $t_freeze
+hwire metal1 $yl_p [expr {$x + 0.125}] [expr {$x + 2.0 - 0.125}] 0.3
+
+set x 42.0
+device M82 sg13_lv_pmos $x [expr {$pl + 2.125}] -0.715 -2.275 {w 4 l 0.13 nf 1 topc 0 botc 1}
+device M77 sg13_lv_nmos $x [expr {$nl - 0.625}] -0.405 -0.775 {w 1 l 0.13 nf 1 topc 1 botc 0}
+set n77 [expr {$nl - 0.72}]
+shared_gate $x $t_stretch_n
+to_rail [expr {$x - 0.255}] $n77 $vss_l
+via via1 [expr {$x + 0.255}] $n77
+via via1 [expr {$x + 0.255}] $yl_p
+vwire metal2 [expr {$x + 0.255}] [expr {$n77 - 0.23}] [expr {$yl_p + 0.23}]
+via via2 [expr {$x + 0.255}] $t_freeze
+
+# column 4, x 44: M78, M79 from freeze to freeze_n
+set x 44.0
+device M78 sg13_lv_pmos $x [expr {$pl + 0.625}] -0.715 -0.775 {w 1 l 0.13 nf 1 topc 0 botc 1}
+device M79 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+set p78 [expr {$pl + 0.72}]
+shared_gate $x $t_freeze
+via via1 [expr {$x - 0.255}] $yl_n
+via via1 [expr {$x - 0.255}] $p78
+vwire metal2 [expr {$x - 0.255}] [expr {$yl_n - 0.23}] [expr {$t_freeze_n + 0.23}]
+via via2 [expr {$x - 0.255}] $t_freeze_n
+to_rail [expr {$x + 0.255}] $p78 $vdd_l
+to_rail [expr {$x + 0.255}] $yl_n $vss_l
+
+# column 5, x 47: the hold switch M62 (gate freeze) and M61 (gate freeze_n) between select
+# on the right and held on the left
+set x 47.0
+device M62 sg13_lv_pmos $x [expr {$pl + 1.125}] -0.715 -1.275 {w 2 l 0.13 nf 1 topc 0 botc 1}
+device M61 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
+set p62 [expr {$pl + 1.22}]
+hwire metal1 $pl $x [expr {$x + 1.23}] 0.16
+rect metal1 [expr {$x + 0.87}] [expr {$pl - 0.2}] [expr {$x + 1.13}] [expr {$pl + 0.42}]
+riser [expr {$x + 1.0}] $pl $t_freeze
+hwire metal1 $nl [expr {$x - 1.23}] $x 0.16
+rect metal1 [expr {$x - 1.13}] [expr {$nl - 0.42}] [expr {$x - 0.87}] [expr {$nl + 0.2}]
+riser [expr {$x - 1.0}] $nl $t_freeze_n
+foreach dx {-0.255 0.255} {
+    via via1 [expr {$x + $dx}] $yl_n
+    via via1 [expr {$x + $dx}] $p62
+}
+vwire metal2 [expr {$x - 0.255}] [expr {$yl_n - 0.23}] [expr {$t_held + 0.23}]
+via via2 [expr {$x - 0.255}] $t_held
+vwire metal2 $xsel [expr {$yl_n - 0.23}] [expr {$p62 + 0.23}]
+via via2 $xsel $yl_n
+vwire metal3 $xsel [expr {$track3 - 0.13}] [expr {$yl_n + 0.23}]
+
+# column 6, x 50: M75 empties the stretch cap while hold is high, against M74 (gate vss)
+set x 50.0
+device M75 sg13_lv_nmos $x [expr {$nl - 1.125}] -0.405 -1.275 {w 2 l 0.13 nf 1 topc 1 botc 0}
+device M74 sg13_lv_pmos $x [expr {$pl + 0.205}] -1.68 -0.36 {w 0.15 l 2 nf 1 topc 0 botc 1}
+set n75 [expr {$nl - 1.22}]
+set p74 [expr {$pl + 0.305}]
+hwire metal1 $nl [expr {$x - 1.23}] $x 0.16
+rect metal1 [expr {$x - 1.13}] [expr {$nl - 0.42}] [expr {$x - 0.87}] [expr {$nl + 0.2}]
+riser [expr {$x - 1.0}] $nl $t_hold
+rect metal1 [expr {$x - 0.385}] [expr {$vss_l}] [expr {$x - 0.125}] [expr {$n75}]
+rect metal1 [expr {$x + 1.09}] [expr {$p74 - 0.08}] [expr {$x + 1.35}] [expr {$p74 + 0.4}]
+rect metal1 [expr {$x - 1.35}] [expr {$p74 - 0.08}] [expr {$x - 1.09}] [expr {$p74 + 0.4}]
+vwire metal1 [expr {$x - 1.22}] [expr {$p74 - 0.08}] $vdd_l
+via via1 [expr {$x + 0.255}] $n75
+hwire metal2 $n75 [expr {$x + 0.025}] [expr {$x + 1.35}]
+vwire metal2 [expr {$x + 1.22}] [expr {$n75 - 0.13}] [expr {$p74 + 0.2}]
+riser [expr {$x + 1.22}] [expr {$p74 + 0.2}] $t_stretch_n
+
+# column 7, x 54: M90, the stretch cap, a pmos to vdd
+set x 54.0
+device M90 sg13_lv_pmos $x [expr {$pl + 0.875}] -1.65 -1.025 {w 1.5 l 2 nf 1 topc 0 botc 1}
+set p90 [expr {$pl + 0.97}]
+rect metal1 [expr {$x - 0.13}] [expr {$pl - 0.25}] [expr {$x + 0.13}] [expr {$pl + 0.25}]
+riser $x $pl $t_stretch_n
+to_rail [expr {$x - 1.19}] $p90 $vdd_l
+rect metal1 [expr {$x - 1.32}] [expr {$p90 + 0.6}] [expr {$x + 1.32}] [expr {$p90 + 0.86}]
+
+# tracks
+hwire metal3 $t_freeze [expr {40.255 - 0.23}] [expr {48.0 + 0.23}]
+hwire metal3 $t_freeze_n [expr {43.745 - 0.23}] [expr {46.0 + 0.23}]
+hwire metal3 $t_stuck [expr {37.745 - 0.23}] [expr {41.0 + 0.23}]
+hwire metal3 $t_hold [expr {37.0 - 0.23}] [expr {49.0 + 0.23}]
+hwire metal3 $t_stretch_n [expr {43.0 - 0.23}] [expr {54.0 + 0.23}]
+hwire metal3 $t_held [expr {46.745 - 0.23}] 57.63
+
+hwire metal3 $t_stuck_n [expr {35.745 - 0.23}] [expr {55.22 + 0.23}]
+
+# ---------------------------------------------------------------------------------------------
+# timeout devices under the row: M85, the long weak discharge, and M86, the timeout cap
+# ---------------------------------------------------------------------------------------------
+
+# M85 lies on its side under the row, its gate a bar along its length; timing on the left
+# end, stuck_n on the right; its end pads are tiny, so each gets a metal1 patch below it
+set y85 7.1
+device M85 sg13_lv_nmos 45.0 $y85 -10.37 -0.355 {w 0.15 l 20 nf 1 topc 1 botc 0}
+set pad85 [expr {$y85 - 0.1}]
+rect metal1 [expr {34.78 - 0.26}] [expr {$pad85 - 0.45}] [expr {34.78 + 0.13}] [expr {$pad85 + 0.08}]
+rect metal1 [expr {55.22 - 0.13}] [expr {$pad85 - 0.45}] [expr {55.22 + 0.26}] [expr {$pad85 + 0.08}]
+foreach xe {34.78 55.22} {
+    via via1 $xe [expr {$pad85 - 0.22}]
+}
+set tlow [expr {$pad85 - 0.22}]
+vwire metal2 $timing_x [expr {$tlow - 0.13}] [expr {$n89 - 0.15 + 0.23}]
+hwire metal2 $tlow [expr {34.78 - 0.23}] [expr {$timing_x + 0.13}]
+riser 55.22 $tlow $t_stuck_n
+
+# M86, gate bar on top to stuck_n, both stripes to vss by a bar underneath
+set y86 4.1
+device M86 sg13_lv_nmos 51.5 $y86 -2.34 -2.275 {w 4 l 4 nf 1 topc 1 botc 0}
+set g86 [expr {$y86 + 2.125}]
+rect metal1 52.87 [expr {$g86 - 0.25}] 53.13 [expr {$g86 + 0.25}]
+via via1 53.0 $g86
+hwire metal2 $g86 [expr {53.0 - 0.23}] [expr {55.22 + 0.13}]
+vwire metal2 55.22 [expr {$g86 - 0.13}] [expr {$tlow + 0.13}]
+rect metal1 49.18 1.7 49.44 [expr {$y86 - 1.9}]
+rect metal1 53.56 1.7 53.82 [expr {$y86 - 1.9}]
+rect metal1 49.18 1.7 53.82 1.95
+
+# ---------------------------------------------------------------------------------------------
+# filter: R28 on the right edge, held at its top and vth at its bottom
+# ---------------------------------------------------------------------------------------------
+
+set xr 57.5
+set yr 11.2
+box [expr {$xr - 0.99}]um [expr {$yr - 10.87}]um [expr {$xr - 0.99}]um [expr {$yr - 10.87}]um
+magic::gencell sg13g2::rppd R28 w 0.5 l 19.4 bar 0 guard 1 vias 0
+set r_top [expr {$yr + 9.94}]
+set r_bot [expr {$yr - 9.94}]
+vwire metal3 $xr [expr {$t_held - 0.13}] [expr {$r_top - 0.2}]
+via via2 $xr [expr {$r_top - 0.43}]
+rect metal1 [expr {$xr - 0.23}] [expr {$r_top - 0.2}] [expr {$xr + 0.23}] [expr {$r_top + 0.2}]
+via via1 $xr $r_top
+vwire metal2 $xr [expr {$r_top - 0.66}] [expr {$r_top + 0.23}]
+rect metal1 [expr {$xr - 0.23}] [expr {$r_bot - 0.2}] [expr {$xr + 0.23}] [expr {$r_bot + 0.2}]
+via via1 $xr $r_bot
+vwire metal2 $xr [expr {$r_bot - 0.23}] 2.5
+
+# R28's ring and M86 to the vss bar
+rect metal1 53.56 [expr {$yr - 10.9}] [expr {$xr - 0.5}] [expr {$yr - 10.61}]
+rect metal1 53.56 [expr {$yr - 10.77}] 53.82 1.95
+
+# ---------------------------------------------------------------------------------------------
+# supplies: row rails joined by metal4 spines, vdd at x 2.0 and 45.0, vss at x 2.8 and 49.5
+# ---------------------------------------------------------------------------------------------
+
+proc stack {name bottom top x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts 1 nycuts 1
+    select cell $name
+    set b [box values]
+    move [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]um [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]um
+}
+
+# left ends of the tree rows
+foreach {row yn yp} [list a $yn_a $yp_a b $yn_b $yp_b c $yn_c $yp_c] {
+    hwire metal1 [expr {$yp + 2.85}] 1.7 4.7 0.4
+    hwire metal1 [expr {$yn - 1.1}] 1.7 4.7 0.4
+    stack vdd_$row metal1 metal4 2.0 [expr {$yp + 2.85}]
+    stack vss_$row metal1 metal4 2.8 [expr {$yn - 1.1}]
+}
+rect nwell 1.4 [expr {$yp_c - 2.31}] 4.5 [expr {$yp_c + 3.45}]
+rect nwell 1.4 [expr {$yp_b - 2.31}] 4.5 [expr {$yp_b + 3.45}]
+rect nwell 1.4 [expr {$yp_a - 2.31}] 4.5 [expr {$yp_a + 3.45}]
+
+# string ring to vss, string top (units 25 and 26) to vdd
+stack vss_string metal1 metal4 3.4 [expr {$sy - 2.79}]
+stack vdd_string metal1 metal4 39.5 $top_y
+
+# logic rails, M85's gate (vdd), M74's gate and M86 (vss)
+stack vdd_logic metal1 metal4 45.0 $vdd_l
+stack vdd_m85 metal1 metal4 45.0 [expr {$y85 + 0.205}]
+stack vss_logic metal1 metal4 49.5 $vss_l
+stack vss_m74 metal1 metal4 49.5 $pl
+stack vss_m86 metal1 metal4 49.5 [expr {$y86 - 0.1}]
+
+vwire metal4 2.0 [expr {$yp_c + 2.5}] [expr {$top_y + 0.2}] 0.4
+vwire metal4 2.8 0.3 [expr {$sy - 2.59}] 0.4
+hwire metal4 [expr {$sy - 2.79}] 2.6 3.6 0.4
+hwire metal4 $top_y 1.8 45.2 0.4
+vwire metal4 45.0 [expr {$y85}] [expr {$top_y + 0.2}] 0.4
+vwire metal4 49.5 0.3 [expr {$pl + 0.3}] 0.4
+hwire metal4 0.5 2.6 49.7 0.4
+
+# ---------------------------------------------------------------------------------------------
+# filter cap: two 25.8 um squares side by side over the whole block, bottom plates (metal5)
+# to vdd through the spines, top plates (top metal 1) to vth at R28's bottom
+# ---------------------------------------------------------------------------------------------
+
+box 0.5um 0.5um 0.5um 0.5um
+magic::gencell sg13g2::cap_cmim C2a w 25.8 l 25.8
+box 27.5um 0.5um 27.5um 0.5um
+magic::gencell sg13g2::cap_cmim C2b w 25.8 l 25.8
+rect metal6 26.0 1.3 29.0 26.7
+foreach {x y} {2.0 10.0 2.0 20.0 45.0 20.0 45.0 26.0} {
+    stack c2_$x$y metal4 metal5 $x $y
+}
+rect metal6 53.0 1.3 58.4 2.94
+stack vth_top metal5 metal6 $xr 2.12
+stack vth_down metal2 metal5 $xr 2.12
+
+# ---------------------------------------------------------------------------------------------
+# marks and ports
+# ---------------------------------------------------------------------------------------------
+
+# Magic leaves EXTBlock out of the rppd's GDS, so it is given here as a mask hint over the
+# string and R28, 0.18 um beyond their poly
+set xb1 [expr {[ux 0] - 0.68}]
+set xb2 [expr {[ux 26] + 0.68}]
+property MASKHINTS_EXTBLOCK "$xb1 [expr {$sy - 2.41}] $xb2 [expr {$sy + 2.41}] [expr {$xr - 0.43}] [expr {$yr - 10.31}] [expr {$xr + 0.43}] [expr {$yr + 10.31}]"
+
+proc port_label {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+port_label sig metal1 [expr {[ux 0] + 0.74}] $bot_y
+port_label code0 metal2 $strap_a [expr {$yn_a + 1.0}]
+port_label code1 metal2 $strap_b [expr {$yn_b + 1.0}]
+port_label code2 metal2 $strap_c [expr {$yn_c + 1.0}]
+port_label code3 metal2 $strap_d [expr {$yn_c + 1.0}]
+port_label hold metal3 42.0 $t_hold
+port_label freeze metal3 44.0 $t_freeze
+port_label vth metal2 $xr 1.8
+port_label vdd metal4 45.0 20.0
+port_label vss metal4 49.5 3.0
+
+select top cell
+writeall force
+gds write threshold_generator
+quit -noprompt
