@@ -1,6 +1,3 @@
-# threshold_generator: string, code tree, hold switch, stretcher, timeout and filter
-# run in build/layout; writes threshold_generator.mag, its device cells and threshold_generator.gds
-
 file delete -force threshold_generator.mag
 load threshold_generator
 units microns
@@ -37,12 +34,10 @@ proc device {name type ox oy llx lly params} {
 # pmos 1/0.13 botc: ll -0.715 -0.775, sd +0.095, g -0.625
 # source at +0.255 and drain at -0.255 from the gate, in every one-finger 0.13 um device
 
-# ---------------------------------------------------------------------------------------------
 # resistor string
-# ---------------------------------------------------------------------------------------------
 
-# 27 equal units in one row, one orientation, inside one substrate ring: units 1 to 25 are the
-# string, 0 and 26 the dummies; unit i sits at x = sx - 19.24 + 1.48 i
+# 27 equal units in one row, one orientation, inside one substrate ring, for matching: units
+# 1 to 25 are the string, 0 and 26 the dummies; unit i sits at x = sx - 19.24 + 1.48 i
 set sx 21.0
 set sy 29.6
 box [expr {$sx - 20.48}]um [expr {$sy - 2.97}]um [expr {$sx - 20.48}]um [expr {$sy - 2.97}]um
@@ -77,9 +72,8 @@ foreach i {0 26} {
 # taps 4 to 19 leave the string on metal2 at the middle of their joint, x = tapx k
 proc tapx {k} { return [expr {[ux $k] + 0.74}] }
 
-# ---------------------------------------------------------------------------------------------
-# code tree: three rows of transmission gates, pmos above nmos in every column
-# ---------------------------------------------------------------------------------------------
+# code tree: three rows of transmission gates under the string, pmos above nmos in every column,
+# each row's columns under the lines they take so that every connection runs straight down
 
 # each row carries four metal1 gate lines: the code bit on the one above the nmos and the one
 # below the pmos, its complement below the nmos and above the pmos; a device is generated with
@@ -276,11 +270,9 @@ foreach d [list $d4a $d4b] {
 set xsel 47.255
 hwire metal3 $track3 [expr {$d4a - 0.23}] [expr {$xsel + 0.13}]
 
-# ---------------------------------------------------------------------------------------------
 # hold switch, stretcher, nor, timeout: one row of columns at the height of row b, right of
 # the tree; each column has its pmos gate contact below the pmos and its nmos gate contact above
 # the nmos, so a metal1 strap joins them where they share a gate
-# ---------------------------------------------------------------------------------------------
 
 set yl_n $yn_b
 set yl_p $yp_b
@@ -463,12 +455,10 @@ hwire metal3 $t_held [expr {46.745 - 0.23}] 57.63
 
 hwire metal3 $t_stuck_n [expr {35.745 - 0.23}] [expr {55.22 + 0.23}]
 
-# ---------------------------------------------------------------------------------------------
 # timeout devices under the row: M85, the long weak discharge, and M86, the timeout cap
-# ---------------------------------------------------------------------------------------------
 
-# M85 lies on its side under the row, its gate a bar along its length; timing on the left
-# end, stuck_n on the right; its end pads are tiny, so each gets a metal1 patch below it
+# M85 (20 um long) lies along the row just under it, its gate a bar along its length; timing
+# on the left end, stuck_n on the right; its end pads are tiny, so each gets a metal1 patch
 set y85 7.1
 device M85 sg13_lv_nmos 45.0 $y85 -10.37 -0.355 {w 0.15 l 20 nf 1 topc 1 botc 0}
 set pad85 [expr {$y85 - 0.1}]
@@ -494,9 +484,8 @@ rect metal1 49.18 1.7 49.44 [expr {$y86 - 1.9}]
 rect metal1 53.56 1.7 53.82 [expr {$y86 - 1.9}]
 rect metal1 49.18 1.7 53.82 1.95
 
-# ---------------------------------------------------------------------------------------------
-# filter: R28 on the right edge, held at its top and vth at its bottom
-# ---------------------------------------------------------------------------------------------
+# filter: R28 on the right edge, outside the cap, so that its vth end reaches the top plate
+# through a via stack of its own; held at its top
 
 set xr 57.5
 set yr 11.2
@@ -517,9 +506,7 @@ vwire metal2 $xr [expr {$r_bot - 0.23}] 2.5
 rect metal1 53.56 [expr {$yr - 10.9}] [expr {$xr - 0.5}] [expr {$yr - 10.61}]
 rect metal1 53.56 [expr {$yr - 10.77}] 53.82 1.95
 
-# ---------------------------------------------------------------------------------------------
 # supplies: row rails joined by metal4 spines, vdd at x 2.0 and 45.0, vss at x 2.8 and 49.5
-# ---------------------------------------------------------------------------------------------
 
 proc stack {name bottom top x y} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -559,10 +546,8 @@ vwire metal4 45.0 [expr {$y85}] [expr {$top_y + 0.2}] 0.4
 vwire metal4 49.5 0.3 [expr {$pl + 0.3}] 0.4
 hwire metal4 0.5 2.6 49.7 0.4
 
-# ---------------------------------------------------------------------------------------------
-# filter cap: two 25.8 um squares side by side over the whole block, bottom plates (metal5)
-# to vdd through the spines, top plates (top metal 1) to vth at R28's bottom
-# ---------------------------------------------------------------------------------------------
+# filter cap: two 25.8 um squares side by side over the whole block (the cap layers clear every
+# device and wire below metal5), bottom plates to vdd through the spines, top plates to vth
 
 box 0.5um 0.5um 0.5um 0.5um
 magic::gencell sg13g2::cap_cmim C2a w 25.8 l 25.8
@@ -576,9 +561,7 @@ rect metal6 53.0 1.3 58.4 2.94
 stack vth_top metal5 metal6 $xr 2.12
 stack vth_down metal2 metal5 $xr 2.12
 
-# ---------------------------------------------------------------------------------------------
 # marks and ports
-# ---------------------------------------------------------------------------------------------
 
 # Magic leaves EXTBlock out of the rppd's GDS, so it is given here as a mask hint over the
 # string and R28, 0.18 um beyond their poly
