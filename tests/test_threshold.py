@@ -130,3 +130,16 @@ def test_follow_window_past_the_run_shows():
     assert figures["change_mv"] > 1e5
     assert figures["end_mv"] > 1e5
     assert "after the transient" in text
+
+
+def test_window_delays_known():
+    figures, _ = run(CASES / "threshold_window_known.sp")
+    assert figures["rise_ps"] == pytest.approx(200, abs=2)
+    assert figures["stretch_ns"] == pytest.approx(12, abs=0.02)
+    assert figures["timeout_ns"] == pytest.approx(150, abs=0.1)
+
+
+def test_window_without_timeout_shows():
+    figures, text = run(CASES / "threshold_window_stuck.sp")
+    assert figures["timeout_ns"] > 1e8
+    assert "window_timeout" in text and "failed" in text
