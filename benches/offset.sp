@@ -1,13 +1,16 @@
-offset: comparator alone, loaded as in the channel, slow differential ramp
+offset: comparator alone, loaded as in the channel, slow differential ramps at the lowest and the top code
 .param vcm_inn={vdd-0.21} supply_start=1 supply_ramp=1n
+.param tail_finger=10u tail_length=0.3u tail_finger_current=25u
 .include benches/fixture_supply.spice
 xbias ibias vbn vbp vbg vdd 0 bias
 xdut inp inn out vbn vdd 0 comparator
 
 * inp from the output stage's 650 ohm, inn from the threshold filter
-vinp inp_s 0 dc {vcm_inn-20m} pwl(0 {vcm_inn-20m} 2u {vcm_inn+20m})
+* after the offset ramp, sig idles 10 mV below its lowest idle level (vdd - 0.28 at ss_hot) with
+* the lowest code 40 mV above it, then the same ramp runs at the top code
+vinp inp_s 0 dc {vcm_inn-20m} pwl(0 {vcm_inn-20m} 2u {vcm_inn+20m} 2.1u {vdd-0.29} 2.5u {vdd-0.29} 2.6u {vdd-0.09} 4.6u {vdd-0.05})
 rinp inp_s inp 650
-vinn inn_s 0 {vcm_inn}
+vinn inn_s 0 dc {vcm_inn} pwl(0 {vcm_inn} 2u {vcm_inn} 2.1u {vdd-0.25} 2.5u {vdd-0.25} 2.6u {vdd-0.07})
 rinn inn_s inn 10k
 cinn inn 0 2p
 
@@ -16,15 +19,34 @@ xtdc out_tdc out vdd 0 sg13g2_inv_1
 cout out 0 50f
 xhold out 0 cparasitic c=10f
 
+* replicas of one tail finger at the tails' density and four times it, and kT/q
+irep_low vdd rep_low {tail_finger_current}
+xrep_low rep_low rep_low 0 0 sg13_lv_nmos w={tail_finger} l={tail_length} ng=1
+irep_high vdd rep_high {4*tail_finger_current}
+xrep_high rep_high rep_high 0 0 sg13_lv_nmos w={tail_finger} l={tail_length} ng=1
+bphit phit 0 v=8.617e-5*(temper+273.15)
 
 .control
-tran 1n 2u 0 1n
+tran 1n 4.6u 0 1n
 let half = mean(v(vdd))/2
 let vdiff = v(inp) - v(inn)
-meas tran offset find vdiff when v(out)=$&half rise=1
+meas tran offset find vdiff when v(out)=$&half rise=1 to=2u
 let offset_mv = offset*1e3
-meas tran tail_vds_v min v(xdut.tail1)
 echo "offset_mv = $&offset_mv"
-echo "tail_vds_v = $&tail_vds_v"
+
+let headroom_gate = v(xdut.vbl)
+let headroom_low = v(rep_low)
+let headroom_high = v(rep_high)
+let headroom_phit = v(phit)
+let headroom_drain1 = v(xdut.tail1)
+let headroom_drain2 = v(xdut.tail2)
+let headroom_counted = v(out) lt half
+.endc
+.include benches/measure/headroom.ctl
+.control
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "tail1_margin_mv = $&tail1_margin_mv"
+echo "tail2_margin_mv = $&tail2_margin_mv"
+echo "tail_vdsat_mv = $&tail_vdsat_mv"
 .endc
 .end

@@ -11,11 +11,11 @@ C {ipin.sym} 360 -420 0 0 {name=p4 lab=vbn}
 C {iopin.sym} 480 -420 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 600 -420 0 0 {name=p6 lab=vss}
 T {preamplifier} 0 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 -220 0 0 {name=R1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -220 0 0 {name=R1 w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -250 0 0 {name=p7 lab=vdd}
 C {lab_pin.sym} 40 -190 0 0 {name=p8 lab=pre_n}
-T {1.6 kohm, 0.33 V drop at 200 uA} 70 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=R2 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.27 V drop at 300 uA, keeps pre_n high for M4} 70 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=R2 w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -250 0 0 {name=p9 lab=vdd}
 C {lab_pin.sym} 400 -190 0 0 {name=p10 lab=pre_p}
 T {matches R1} 430 -230 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 0 0 0 {name=p11 lab=inp}
 C {lab_pin.sym} 60 -30 0 1 {name=p12 lab=pre_n}
 C {lab_pin.sym} 60 30 0 1 {name=p13 lab=tail1}
 C {lab_pin.sym} 60 0 0 1 {name=p14 lab=vss}
-T {4 x 3u/0.2u per side: offset vs input cap} 20 45 0 0 0.2 0.2 {}
+T {4 x 3u/0.2u per side, offset against the load on sig} 20 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M1B l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 0 0 0 {name=p15 lab=inp}
 C {lab_pin.sym} 360 -30 0 1 {name=p16 lab=pre_n}
@@ -67,77 +67,102 @@ C {lab_pin.sym} 2160 -30 0 1 {name=p40 lab=pre_p}
 C {lab_pin.sym} 2160 30 0 1 {name=p41 lab=tail1}
 C {lab_pin.sym} 2160 0 0 1 {name=p42 lab=vss}
 T {quarter of the inn device} 2120 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 180 0 0 {name=M3 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 180 0 0 {name=p43 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 180 0 0 {name=M3 l=0.3u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 180 0 0 {name=p43 lab=vbl}
 C {lab_pin.sym} 60 150 0 1 {name=p44 lab=tail1}
 C {lab_pin.sym} 60 210 0 1 {name=p45 lab=vss}
 C {lab_pin.sym} 60 180 0 1 {name=p46 lab=vss}
-T {400 uA, 8 x the bias diode} 20 225 0 0 0.2 0.2 {}
+T {600 uA at 2.5 uA/um, saturated down to about 0.18 V} 20 225 0 0 0.2 0.2 {}
 T {second stage} 0 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 420 0 0 {name=M6 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 420 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=p47 lab=mirror}
-C {lab_pin.sym} 60 390 0 1 {name=p48 lab=vdd}
-C {lab_pin.sym} 60 450 0 1 {name=p49 lab=mirror}
+C {lab_pin.sym} 60 450 0 1 {name=p48 lab=mirror}
+C {lab_pin.sym} 60 390 0 1 {name=p49 lab=vdd}
 C {lab_pin.sym} 60 420 0 1 {name=p50 lab=vdd}
-T {wide: mirror node near the inverter trip} 20 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 420 0 0 {name=M7 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, so stage2 slews fast, but M4 still saturated at balance} 20 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 420 0 0 {name=M7 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=p51 lab=mirror}
-C {lab_pin.sym} 360 390 0 1 {name=p52 lab=vdd}
-C {lab_pin.sym} 360 450 0 1 {name=p53 lab=stage2}
+C {lab_pin.sym} 360 450 0 1 {name=p52 lab=stage2}
+C {lab_pin.sym} 360 390 0 1 {name=p53 lab=vdd}
 C {lab_pin.sym} 360 420 0 1 {name=p54 lab=vdd}
 T {matches M6} 320 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 600 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 600 0 0 {name=M4 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 600 0 0 {name=p55 lab=pre_n}
 C {lab_pin.sym} 60 570 0 1 {name=p56 lab=mirror}
 C {lab_pin.sym} 60 630 0 1 {name=p57 lab=tail2}
 C {lab_pin.sym} 60 600 0 1 {name=p58 lab=vss}
-T {small: low Miller load on pre_p} 20 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {14 uA/um, low gate-source drop leaves tail2 its headroom} 20 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=M5 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 600 0 0 {name=p59 lab=pre_p}
 C {lab_pin.sym} 360 570 0 1 {name=p60 lab=stage2}
 C {lab_pin.sym} 360 630 0 1 {name=p61 lab=tail2}
 C {lab_pin.sym} 360 600 0 1 {name=p62 lab=vss}
 T {matches M4} 320 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 780 0 0 {name=M8 l=1u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 780 0 0 {name=p63 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 780 0 0 {name=M8 l=0.3u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 780 0 0 {name=p63 lab=vbl}
 C {lab_pin.sym} 60 750 0 1 {name=p64 lab=tail2}
 C {lab_pin.sym} 60 810 0 1 {name=p65 lab=vss}
 C {lab_pin.sym} 60 780 0 1 {name=p66 lab=vss}
-T {500 uA, 10 x the bias diode} 20 825 0 0 0.2 0.2 {}
-T {output buffer} 940 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 420 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 420 0 0 {name=p67 lab=stage2}
-C {lab_pin.sym} 1000 390 0 1 {name=p68 lab=vdd}
-C {lab_pin.sym} 1000 450 0 1 {name=p69 lab=buf1}
-C {lab_pin.sym} 1000 420 0 1 {name=p70 lab=vdd}
-T {smallest load on stage2} 960 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 600 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 600 0 0 {name=p71 lab=stage2}
-C {lab_pin.sym} 1000 570 0 1 {name=p72 lab=buf1}
-C {lab_pin.sym} 1000 630 0 1 {name=p73 lab=vss}
-C {lab_pin.sym} 1000 600 0 1 {name=p74 lab=vss}
-T {smallest load on stage2} 960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 420 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 420 0 0 {name=p75 lab=buf1}
-C {lab_pin.sym} 1300 390 0 1 {name=p76 lab=vdd}
-C {lab_pin.sym} 1300 450 0 1 {name=p77 lab=buf2}
-C {lab_pin.sym} 1300 420 0 1 {name=p78 lab=vdd}
-T {taper 3} 1260 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 600 0 0 {name=p79 lab=buf1}
-C {lab_pin.sym} 1300 570 0 1 {name=p80 lab=buf2}
-C {lab_pin.sym} 1300 630 0 1 {name=p81 lab=vss}
-C {lab_pin.sym} 1300 600 0 1 {name=p82 lab=vss}
-T {taper 3} 1260 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 420 0 0 {name=M14 l=0.13u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 420 0 0 {name=p83 lab=buf2}
-C {lab_pin.sym} 1600 390 0 1 {name=p84 lab=vdd}
-C {lab_pin.sym} 1600 450 0 1 {name=p85 lab=out}
-C {lab_pin.sym} 1600 420 0 1 {name=p86 lab=vdd}
-T {taper 3, drives 75 fF} 1560 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 600 0 0 {name=M13 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 600 0 0 {name=p87 lab=buf2}
-C {lab_pin.sym} 1600 570 0 1 {name=p88 lab=out}
-C {lab_pin.sym} 1600 630 0 1 {name=p89 lab=vss}
-C {lab_pin.sym} 1600 600 0 1 {name=p90 lab=vss}
-T {taper 3, drives 75 fF} 1560 645 0 0 0.2 0.2 {}
+T {330 uA, fingers and density of M3} 20 825 0 0 0.2 0.2 {}
+T {tail bias} 640 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 420 0 0 {name=MB l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 420 0 0 {name=p67 lab=vbn}
+C {lab_pin.sym} 660 390 0 1 {name=p68 lab=bp}
+C {lab_pin.sym} 660 450 0 1 {name=p69 lab=vss}
+C {lab_pin.sym} 660 420 0 1 {name=p70 lab=vss}
+T {25 uA, half the bias diode} 620 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 600 0 0 {name=MPB l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 600 0 0 {name=p71 lab=bp}
+C {lab_pin.sym} 960 630 0 1 {name=p72 lab=bp}
+C {lab_pin.sym} 960 570 0 1 {name=p73 lab=vdd}
+C {lab_pin.sym} 960 600 0 1 {name=p74 lab=vdd}
+T {turns MB around} 920 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MPC l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 600 0 0 {name=p75 lab=bp}
+C {lab_pin.sym} 1260 630 0 1 {name=p76 lab=vbl}
+C {lab_pin.sym} 1260 570 0 1 {name=p77 lab=vdd}
+C {lab_pin.sym} 1260 600 0 1 {name=p78 lab=vdd}
+T {matches MPB} 1220 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=MNC l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 780 0 0 {name=p79 lab=vbl}
+C {lab_pin.sym} 660 750 0 1 {name=p80 lab=vbl}
+C {lab_pin.sym} 660 810 0 1 {name=p81 lab=vss}
+C {lab_pin.sym} 660 780 0 1 {name=p82 lab=vss}
+T {one tail finger at 2.5 uA/um, sets the tails' low overdrive} 620 825 0 0 0.2 0.2 {}
+T {output buffer} 1540 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 420 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=p83 lab=stage2}
+C {lab_pin.sym} 1560 450 0 1 {name=p84 lab=buf1}
+C {lab_pin.sym} 1560 390 0 1 {name=p85 lab=vdd}
+C {lab_pin.sym} 1560 420 0 1 {name=p86 lab=vdd}
+T {strong pull-up, trips early on the falling stage2} 1520 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 600 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 600 0 0 {name=p87 lab=stage2}
+C {lab_pin.sym} 1560 570 0 1 {name=p88 lab=buf1}
+C {lab_pin.sym} 1560 630 0 1 {name=p89 lab=vss}
+C {lab_pin.sym} 1560 600 0 1 {name=p90 lab=vss}
+T {weak, small load on stage2} 1520 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 420 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 420 0 0 {name=p91 lab=buf1}
+C {lab_pin.sym} 1860 450 0 1 {name=p92 lab=buf2}
+C {lab_pin.sym} 1860 390 0 1 {name=p93 lab=vdd}
+C {lab_pin.sym} 1860 420 0 1 {name=p94 lab=vdd}
+T {taper 3} 1820 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 600 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 600 0 0 {name=p95 lab=buf1}
+C {lab_pin.sym} 1860 570 0 1 {name=p96 lab=buf2}
+C {lab_pin.sym} 1860 630 0 1 {name=p97 lab=vss}
+C {lab_pin.sym} 1860 600 0 1 {name=p98 lab=vss}
+T {taper 3} 1820 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 420 0 0 {name=M14 l=0.13u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 420 0 0 {name=p99 lab=buf2}
+C {lab_pin.sym} 2160 450 0 1 {name=p100 lab=out}
+C {lab_pin.sym} 2160 390 0 1 {name=p101 lab=vdd}
+C {lab_pin.sym} 2160 420 0 1 {name=p102 lab=vdd}
+T {taper 3, drives 75 fF} 2120 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 600 0 0 {name=M13 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 600 0 0 {name=p103 lab=buf2}
+C {lab_pin.sym} 2160 570 0 1 {name=p104 lab=out}
+C {lab_pin.sym} 2160 630 0 1 {name=p105 lab=vss}
+C {lab_pin.sym} 2160 600 0 1 {name=p106 lab=vss}
+T {taper 3, drives 75 fF} 2120 645 0 0 0.2 0.2 {}
