@@ -7,10 +7,11 @@ xdut inp inn out vbn vdd 0 comparator
 
 * inp from the output stage's 650 ohm, inn from the threshold filter
 * after the offset ramp, sig idles 10 mV below its lowest idle level (vdd - 0.28 at ss_hot) with
-* the lowest code 40 mV above it, then the same ramp runs at the top code
-vinp inp_s 0 dc {vcm_inn-20m} pwl(0 {vcm_inn-20m} 2u {vcm_inn+20m} 2.1u {vdd-0.29} 2.5u {vdd-0.29} 2.6u {vdd-0.09} 4.6u {vdd-0.05})
+* the lowest code 40 mV above it, then the same ramp runs at the top code; the ramps start 50 mV
+* below the threshold, since the offset at the slow corners is near -20 mV before mismatch
+vinp inp_s 0 dc {vcm_inn-50m} pwl(0 {vcm_inn-50m} 3.5u {vcm_inn+20m} 3.6u {vdd-0.29} 4u {vdd-0.29} 4.1u {vdd-0.12} 7.6u {vdd-0.05})
 rinp inp_s inp 650
-vinn inn_s 0 dc {vcm_inn} pwl(0 {vcm_inn} 2u {vcm_inn} 2.1u {vdd-0.25} 2.5u {vdd-0.25} 2.6u {vdd-0.07})
+vinn inn_s 0 dc {vcm_inn} pwl(0 {vcm_inn} 3.5u {vcm_inn} 3.6u {vdd-0.25} 4u {vdd-0.25} 4.1u {vdd-0.07})
 rinn inn_s inn 10k
 cinn inn 0 2p
 
@@ -27,10 +28,10 @@ xrep_high rep_high rep_high 0 0 sg13_lv_nmos w={tail_finger} l={tail_length} ng=
 bphit phit 0 v=8.617e-5*(temper+273.15)
 
 .control
-tran 1n 4.6u 0 1n
+tran 1n 7.6u 0 1n
 let half = mean(v(vdd))/2
 let vdiff = v(inp) - v(inn)
-meas tran offset find vdiff when v(out)=$&half rise=1 to=2u
+meas tran offset find vdiff when v(out)=$&half rise=1 to=3.5u
 let offset_mv = offset*1e3
 echo "offset_mv = $&offset_mv"
 
