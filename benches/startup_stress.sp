@@ -5,8 +5,8 @@ startup_stress: supply ramp with the servo integrators preset to a rail and the 
 
 * the channel of spad_channel_open, with a source in series with the comparator's signal input
 xbias ibias vbn vbp vbg vdd 0 bias
-xfront in a o o p p freeze vbn vbp vbg vdd 0 input_stage
-xout a sig vdd 0 output_stage
+xfront in a o o p p freeze sense vbn vbp vbg vdd 0 input_stage
+xout a sig sense vbg vdd 0 output_stage
 xthreshold sig code0 code1 code2 code3 out vth freeze vdd 0 threshold_generator
 voffset sig sig_offset dc {offset}
 xcomparator sig_offset vth out vbn vdd 0 comparator
