@@ -27,6 +27,7 @@ let tian_iy = i(vshunt)
 .endc
 .include benches/measure/tian.ctl
 .include benches/measure/margin.ctl
+.include benches/measure/crossings.ctl
 .control
 meas ac shunt_dc find tian_mag at=100k
 alter ishunt ac = 0
@@ -59,6 +60,7 @@ let tian_tv = ac5.tv
 let tian_iy = i(vpos)
 .endc
 .include benches/measure/tian.ctl
+.include benches/measure/positive.ctl
 .control
 meas ac pos_closed max tian_mag
 alter ipos ac = 0
@@ -93,6 +95,8 @@ let step_overshoot_pct = 100*(o_after - o_min)/(o_before - o_after)
 let r1_gate = v(vdd) - v(in)
 meas tran r1_vgs_v avg r1_gate from=1n to=2n
 let shunt_pm_deg = ac2.margin_deg
+let shunt_unstable_crossings = ac2.crossings_count
+let positive_gain_closed = ac6.positive_real
 let shunt_fc = ac2.margin_fc/1e9
 let shunt_dc = ac2.shunt_dc
 let shunt_pm_positive_open_deg = ac4.margin_deg
@@ -105,7 +109,9 @@ echo "shunt_pm_deg = $&shunt_pm_deg"
 echo "shunt_crossover_ghz = $&shunt_fc"
 echo "shunt_dc_gain = $&shunt_dc"
 echo "shunt_pm_positive_open_deg = $&shunt_pm_positive_open_deg"
+echo "shunt_unstable_crossings = $&shunt_unstable_crossings"
 echo "positive_gain = $&larger"
+echo "positive_gain_closed = $&positive_gain_closed"
 echo "positive_gain_shunt_closed = $&larger_a"
 echo "positive_gain_shunt_open = $&larger_b"
 echo "step_overshoot_pct = $&step_overshoot_pct"

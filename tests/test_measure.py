@@ -122,3 +122,35 @@ def test_code_sample_outside_the_run_fails(tmp_path):
     figures, text = run(code_deck(tmp_path / "codes.sp", {}, last="6u"))
     assert figures["code_error_max_mv"] > 1e5
     assert "out of interval" in text
+
+
+@pytest.mark.parametrize("case, count", [
+    ("crossings_three_pole.sp", 1),
+    ("crossings_one_pole.sp", 0),
+    ("crossings_quiet.sp", 0),
+])
+def test_unstable_crossings_counted(case, count):
+    figures, _ = run(case)
+    assert figures["crossings_count"] == count
+
+
+def test_crossings_without_return_ratio_fail():
+    figures, text = run("crossings_missing.sp")
+    assert "crossings_count" not in figures
+    assert "Error" in text
+
+
+def test_positive_loop_real_part_in_band():
+    figures, _ = run("positive_band.sp")
+    # the larger peak at 20 GHz lies outside the band and must not be picked
+    assert figures["positive_real"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_negative_loop_reads_negative():
+    figures, _ = run("positive_negative_feedback.sp")
+    assert figures["positive_real"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_positive_loop_sweep_short_of_band_fails():
+    _, text = run("positive_short_sweep.sp")
+    assert "out of interval" in text or "failed" in text.lower()
