@@ -10,7 +10,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # a via with both metals lengthened to 0.37 um, so that every side along y is an endcap
 proc via {layer x y} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $layer]
+    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $layer]
     foreach metal $metals {
         rect $metal [expr {$x - 0.13}] [expr {$y - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.185}]
     }
@@ -96,9 +96,14 @@ set x8 24.87
 device M3 sg13_lv_nmos $x3 $ya {w 10 l 0.3 nf 24}
 device MNC sg13_lv_nmos $xnc $ya {w 10 l 0.3 nf 1}
 device M8 sg13_lv_nmos $x8 $ya {w 10 l 0.3 nf 13}
+
+# M9, the current-source load of the first buffer stage, in the same row and on the same gate
+# line, so that its four fingers sink a fixed share of the M8 tail
+set x9 31.65
+device M9 sg13_lv_nmos $x9 $ya {w 10 l 0.3 nf 4}
 set vbl_top [expr {$ya + 5.22}]
-gate_strip 1.775 29.165 $vbl_top 1
-gate_strip 1.775 29.165 [expr {$ya - 5.22}] -1
+gate_strip 1.775 [expr {[finger $x9 4 0.3 3] + 0.215}] $vbl_top 1
+gate_strip 1.775 [expr {[finger $x9 4 0.3 3] + 0.215}] [expr {$ya - 5.22}] -1
 
 # MNC is a diode: its drain joins the gate line
 set x [stripe $xnc 1 0.3 1]
@@ -114,7 +119,15 @@ via via1 [stripe $xnc 1 0.3 0] $ys
 for {set i 0} {$i <= 13} {incr i} {
     if {$i % 2 == 0} { via via1 [stripe $x8 13 0.3 $i] $ys } else { via via1 [stripe $x8 13 0.3 $i] $yd }
 }
-hwire metal2 $ys 0.27 29.4 0.3
+foreach i {0 2 4} { via via1 [stripe $x9 4 0.3 $i] $ys }
+hwire metal2 $ys 0.27 [expr {[stripe $x9 4 0.3 4] + 0.13}] 0.3
+
+# M9's drains, up to buf1 on metal3 at the right edge and across on metal4
+set y9 [expr {$ya + 2}]
+set x_buf1 33.75
+foreach i {1 3} { via via1 [stripe $x9 4 0.3 $i] $y9 }
+hwire metal2 $y9 [expr {[stripe $x9 4 0.3 1] - 0.13}] [expr {$x_buf1 + 0.13}]
+via via2 $x_buf1 $y9
 via via1 0.4 $ys
 hwire metal2 $yd 1.9 18.0 0.3
 hwire metal2 $yd 20.17 29.45 0.3
@@ -318,13 +331,28 @@ set yn 18.0
 set xi1 28.6
 set xi2 30.5
 set xi3 32.6
-device M9 sg13_lv_nmos $xi1 $yn {w 0.6 l 0.13 nf 1}
-device M10 sg13_lv_pmos $xi1 $yc {w 4 l 0.13 nf 1}
+device M10 sg13_lv_pmos $xi1 $yc {w 3.8 l 0.13 nf 2}
 device M11 sg13_lv_nmos $xi2 $yn {w 1.5 l 0.13 nf 1}
 device M12 sg13_lv_pmos $xi2 $yc {w 3 l 0.13 nf 1}
 device M13 sg13_lv_nmos $xi3 $yn {w 2.25 l 0.13 nf 2}
 device M14 sg13_lv_pmos $xi3 $yc {w 2.25 l 0.13 nf 4}
-foreach x [list $xi1 $xi2] wn {0.6 1.5} wp {4 3} {
+
+# first stage: M10 against the M9 sink, sources to the vdd line, drain down to buf1 on metal3,
+# where M9's drains arrive on metal4
+gate_strips $xi1 $yc 2 0.13 3.8
+vwire metal1 $xi1 [expr {$yb2 + 0.5}] [expr {$yc - 3.8 / 2.0 - 0.22}] 0.16
+foreach i {0 2} {
+    via via1 [stripe $xi1 2 0.13 $i] [expr {$yc + 0.6}]
+    vwire metal2 [stripe $xi1 2 0.13 $i] [expr {$yc + 0.47}] [expr {$yc + 1.33}]
+}
+stack $xi1 $yc
+vwire metal3 $xi1 [expr {$yn + 0.37}] [expr {$yc + 0.13}]
+via via3 $xi1 [expr {$yn + 0.5}]
+hwire metal4 [expr {$yn + 0.5}] [expr {$xi1 - 0.13}] [expr {$x_buf1 + 0.13}]
+via via3 $x_buf1 [expr {$yn + 0.5}]
+vwire metal3 $x_buf1 [expr {$y9 - 0.13}] [expr {$yn + 0.63}]
+
+foreach x [list $xi2] wn {1.5} wp {3} {
     gate_strips $x $yn 1 0.13 $wn
     gate_strips $x $yc 1 0.13 $wp
     vwire metal1 $x [expr {$yn + $wn / 2.0 + 0.22}] [expr {$yc - $wp / 2.0 - 0.22}] 0.16
@@ -359,7 +387,7 @@ via via1 35.2 15.87
 
 # stage2 into the first gate line, buf1 and buf2 into the next ones
 via via1 $xi1 [expr {$yb2 + 0.7}]
-set x [expr {$xi1 + 0.255}]
+set x $xi1
 via via2 $x 21.3
 hwire metal2 21.3 [expr {$x - 0.13}] [expr {$xi2 + 0.13}]
 via via1 $xi2 21.3

@@ -130,18 +130,18 @@ C {lab_pin.sym} 660 810 0 1 {name=p81 lab=vss}
 C {lab_pin.sym} 660 780 0 1 {name=p82 lab=vss}
 T {one tail finger at 2.5 uA/um, sets the tails' low overdrive} 620 825 0 0 0.2 0.2 {}
 T {output buffer} 1540 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 420 0 0 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 420 0 0 {name=M10 l=0.13u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=p83 lab=stage2}
 C {lab_pin.sym} 1560 450 0 1 {name=p84 lab=buf1}
 C {lab_pin.sym} 1560 390 0 1 {name=p85 lab=vdd}
 C {lab_pin.sym} 1560 420 0 1 {name=p86 lab=vdd}
-T {three fifths of M7 at its density, so buf1 trips with stage2 at the mirror level} 1520 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 600 0 0 {name=M9 l=0.3u w=39u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M7 scaled by M9 against M8, a little wider for its larger drain voltage at the trip: buf1 trips with stage2 at the mirror level} 1520 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 600 0 0 {name=M9 l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 600 0 0 {name=p87 lab=vbl}
 C {lab_pin.sym} 1560 570 0 1 {name=p88 lab=buf1}
 C {lab_pin.sym} 1560 630 0 1 {name=p89 lab=vss}
 C {lab_pin.sym} 1560 600 0 1 {name=p90 lab=vss}
-T {sinks three tenths of the M8 tail, the M10 current at balance} 1520 645 0 0 0.2 0.2 {}
+T {four fingers like those of the M8 tail: sinks the M10 current at balance} 1520 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 420 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 0 {name=p91 lab=buf1}
 C {lab_pin.sym} 1860 450 0 1 {name=p92 lab=buf2}

@@ -695,7 +695,7 @@ T {min size, drives gates only} 3500 1615 0 0 0.2 0.2 {}
 N 3380 1470 3380 1630 {lab=code3}
 C {lab_pin.sym} 3380 1550 0 0 {name=p353 lab=code3}
 T {hold stretcher} 4700 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 0 0 0 {name=M74 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 0 0 0 {name=M74 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4760 0 0 0 {name=p405 lab=vss}
 N 4800 -30 4800 -50 {lab=vdd}
 C {lab_pin.sym} 4800 -50 0 1 {name=p406 lab=vdd}
