@@ -1,0 +1,36 @@
+"""Known-answer tests of the measurements made by the benches of the drawn leaves."""
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+
+
+def run(case):
+    result = subprocess.run(["ngspice", "-b", str(CASES / case)], cwd=ROOT,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, text
+
+
+def test_idle_gain_at_the_first_rising_drop():
+    # the second crossing, at twice the slope, must be passed over
+    figures, _ = run("leaf_idle_gain_known.sp")
+    assert figures["idle_level"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["idle_gain"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["leaf_idle_gain_rising.sp", "leaf_idle_gain_missing.sp"])
+def test_idle_gain_without_a_rising_drop_fails(case):
+    figures, text = run(case)
+    assert "idle_gain" not in figures
+    assert "failed" in text
