@@ -261,7 +261,8 @@ taps M1 40 0.2 {in x} [dict create in $in_n2 x $x_n2]
 taps MR1 1 0.13 {in fb} [dict create in $in_n2]
 taps M3 16 0.13 {vss o} [dict create vss $vss_n2 o $o_n2]
 taps MXD 4 0.13 {vss x} [dict create vss $vss_n2 x $x_n2]
-# the in bus over N2 is 2 um wide, M1's source carrying the event; x leaves it over M1 and MXD
+# the in bus over N2 is 2 um wide, since M1's source carries the event; x runs over M1 and
+# over MXD only, so it stays off MR1 and M3
 rect metal2 1.0 [expr {$yb_n2 + 0.2}] [lindex [span MR1 1 0.13 0 0] 1] [expr {$yb_n2 + 2.2}]
 hwire metal2 $x_n2 1.0 [lindex [span M1 40 0.2 39 39] 1]
 hwire metal2 $x_n2 {*}[span MXD 4 0.13 1 3]
@@ -320,7 +321,8 @@ hwire metal2 $vss_n2 [lindex [span M2DN_MDN 2 1 1 1] 0] [lindex [span MNQ_MNM 2 
 # MIN stands past the end of MS, so its source drops straight onto the vss rail
 vwire metal1 [stripe $centre(MIN) 1 0.13 0] 2.5 [expr {$yb_n2 + 0.2}]
 
-# P2: M2C in two halves around M2RC, M3L over M3, M2B, M4 and its sink M4S; gate strips below
+# P2: M2C in two halves with its reference M2RC between them, so the reference sees the same
+# gradient; M3L over M3, then M2B, M4 and its sink M4S; gate strips below
 
 set end_p2 [row 1.5 $yb_p2 0.4 -1 {
     M2C_1 sg13_lv_pmos 5 0.13 20
@@ -366,8 +368,9 @@ foreach {name nf l} {M3L 16 0.3 M2B 8 0.3 M4 24 0.13 M4S 48 0.2} {
     gate_strip [lindex $ends 0] [lindex $ends 1] $pad_p2 -1
 }
 
-# P1: M2A with M2R as its two middle fingers (the drain stripe 51), then the servo pmos;
-# every source goes straight up to the vdd tap above the row
+# P1: M2A with M2R as its two middle fingers (drain stripe 51), so the reference matches the
+# load at its centre; then the servo pmos, MQ and MR one pair about their shared source; every
+# source goes straight up to the vdd tap above the row
 
 set end_p1 [row 1.5 $yb_p1 0.35 -1 {
     M2A_M2R sg13_lv_pmos 5 0.2 102
@@ -525,8 +528,8 @@ foreach y [list [expr {$r2 + 7.5}] [expr {$r3 + 7.5}] [expr {$r3 + 22.94}]] {
     hwire metal1 $y 85.9 86.8 0.4
 }
 
-# substrate ring tied to vss around the whole stage, its bottom side the 2.5 um vss rail that
-# the sink and the clamp stand on
+# substrate ring tied to vss around the whole stage, because the avalanche moves the local
+# ground; its bottom side is the 2.5 um vss rail that the sink and the clamp stand on
 set xw 87.3
 set yh 89.6
 ptap 0.1 0.1 [expr {$xw - 0.1}] 2.6
