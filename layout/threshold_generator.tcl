@@ -436,9 +436,10 @@ hwire metal2 $n75 [expr {$x + 0.025}] [expr {$x + 1.35}]
 vwire metal2 [expr {$x + 1.22}] [expr {$n75 - 0.13}] [expr {$p74 + 0.2}]
 riser [expr {$x + 1.22}] [expr {$p74 + 0.2}] $t_stretch_n
 
-# column 7, x 54: M90, the stretch cap, a pmos to vdd
+# column 7, x 54: M90, the stretch cap, a pmos to vdd; it grows upwards from its gate contact,
+# which stays in line with the row
 set x 54.0
-device M90 sg13_lv_pmos $x [expr {$pl + 0.875}] -1.65 -1.025 {w 1.5 l 2 nf 1 topc 0 botc 1}
+device M90 sg13_lv_pmos $x [expr {$pl + 0.875}] -1.65 -1.025 {w 3.8 l 2 nf 1 topc 0 botc 1}
 set p90 [expr {$pl + 0.97}]
 rect metal1 [expr {$x - 0.13}] [expr {$pl - 0.25}] [expr {$x + 0.13}] [expr {$pl + 0.25}]
 riser $x $pl $t_stretch_n
@@ -539,22 +540,32 @@ stack vss_m74 metal1 metal4 49.5 $pl
 stack vss_m86 metal1 metal4 49.5 [expr {$y86 - 0.1}]
 
 vwire metal4 2.0 [expr {$yp_c + 2.5}] [expr {$top_y + 0.2}] 0.4
-vwire metal4 2.8 0.3 [expr {$sy - 2.59}] 0.4
+vwire metal4 2.8 -1.8 [expr {$sy - 2.59}] 0.4
 hwire metal4 [expr {$sy - 2.79}] 2.6 3.6 0.4
 hwire metal4 $top_y 1.8 45.2 0.4
 vwire metal4 45.0 [expr {$y85}] [expr {$top_y + 0.2}] 0.4
-vwire metal4 49.5 0.3 [expr {$pl + 0.3}] 0.4
-hwire metal4 0.5 2.6 49.7 0.4
+vwire metal4 49.5 -1.8 [expr {$pl + 0.3}] 0.4
+# the vss spines meet on metal3 below the block, so that the codes, hold and freeze leave the
+# block downwards on metal4 across it
+hwire metal3 -1.6 2.6 49.7 0.4
+via via3 2.8 -1.6
+via via3 49.5 -1.6
 
-# filter cap: two 25.8 um squares side by side over the whole block (the cap layers clear every
-# device and wire below metal5), bottom plates to vdd through the spines, top plates to vth
+# filter cap over the whole block (the cap layers clear every device and wire below metal5),
+# top plates to vth: C2, a 25.8 um square on the left, and C2C above C2B, 25.8 um by 12 um
+# each, on the right, their plates 0.6 um apart. C2 and C2C take their bottom plates to vdd
+# through the vdd spines at x 2 and 45, C2B to vss through the vss spine at x 49.5, so that
+# `vth` moves by three quarters of a fast supply step, between the half that `sig` follows
+# at once at ff_cold and the whole that it follows within 5 ns at ss_cold
 
 box 0.5um 0.5um 0.5um 0.5um
-magic::gencell sg13g2::cap_cmim C2a w 25.8 l 25.8
-box 27.5um 0.5um 27.5um 0.5um
-magic::gencell sg13g2::cap_cmim C2b w 25.8 l 25.8
+magic::gencell sg13g2::cap_cmim C2 w 25.8 l 25.8
+box 28.1um 0.5um 28.1um 0.5um
+magic::gencell sg13g2::cap_cmim C2B w 25.8 l 12.0
+box 28.1um 14.3um 28.1um 14.3um
+magic::gencell sg13g2::cap_cmim C2C w 25.8 l 12.0
 rect metal6 26.0 1.3 29.0 26.7
-foreach {x y} {2.0 10.0 2.0 20.0 45.0 20.0 45.0 26.0} {
+foreach {x y} {2.0 10.0 2.0 20.0 45.0 20.0 45.0 26.0 49.5 4.0 49.5 9.0} {
     stack c2_$x$y metal4 metal5 $x $y
 }
 rect metal6 53.0 1.3 58.4 2.94

@@ -617,10 +617,17 @@ C {sg13g2_pr/rppd.sym} 3440 600 0 0 {name=R28 w=0.5e-6 l=19.4e-6 model=rppd body
 C {lab_pin.sym} 3440 570 0 0 {name=p314 lab=held}
 C {lab_pin.sym} 3440 630 0 0 {name=p315 lab=vth}
 T {10 kohm, 20 ns with the 2 pF cap} 3620 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3440 800 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3440 800 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3440 770 0 0 {name=p316 lab=vth}
 C {lab_pin.sym} 3440 830 0 0 {name=p317 lab=vdd}
-T {2 pF to vdd in two squares, as a cap_cmim side is at most 30 um; holds vth during an event and follows the supply as sig does} 3620 795 0 0 0.2 0.2 {}
+T {2 pF in two squares, as a cap_cmim side is at most 30 um; holds vth during an event} 3620 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3440 900 0 0 {name=C2B model=cap_cmim w=25.8e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3440 870 0 0 {name=p473 lab=vth}
+C {lab_pin.sym} 3440 930 0 0 {name=p474 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3200 900 0 0 {name=C2C model=cap_cmim w=25.8e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 870 0 0 {name=p475 lab=vth}
+C {lab_pin.sym} 3200 930 0 0 {name=p476 lab=vdd}
+T {three quarters to vdd (C2, C2C), a quarter to vss (C2B): at a fast supply step vth moves by 3/4 of it, between the half that sig follows at once at ff_cold and the whole that it follows within 5 ns at ss_cold} 3620 895 0 0 0.2 0.2 {}
 T {code complements} 3320 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 1120 0 0 {name=p318 lab=code0}
@@ -711,14 +718,14 @@ N 4800 190 4800 210 {lab=vss}
 C {lab_pin.sym} 4800 210 0 1 {name=p411 lab=vss}
 C {lab_pin.sym} 4800 160 0 1 {name=p412 lab=vss}
 T {empties the stretch cap within a gate delay, against the weak pmos} 4880 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 330 0 0 {name=M90 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 330 0 0 {name=M90 l=2u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4760 330 0 0 {name=p413 lab=stretch_n}
 N 4800 300 4800 280 {lab=vdd}
 C {lab_pin.sym} 4800 280 0 1 {name=p414 lab=vdd}
 N 4800 360 4800 380 {lab=vdd}
 C {lab_pin.sym} 4800 380 0 1 {name=p471 lab=vdd}
 C {lab_pin.sym} 4800 330 0 1 {name=p472 lab=vdd}
-T {stretch cap, a pmos to vdd: inverted over the whole ramp up to the nor threshold} 4880 325 0 0 0.2 0.2 {}
+T {stretch cap, a 3.8 um by 2 um pmos to vdd: inverted over the whole ramp up to the nor threshold; 3.8 um, as wide as the row allows, holds the servos past the anode recharge tail at ss_cold} 4880 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5300 0 0 0 {name=M76 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 0 0 0 {name=p415 lab=stuck}
 N 5320 -30 5320 -50 {lab=vdd}
