@@ -11,7 +11,7 @@ LEAF_DRAWN := $(filter $(LEAVES),$(DRAWN))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all netlists layout sim signoff measure test stress crossings clean
+.PHONY: all netlists layout wire-loads wire-loads-check layout-plot sim signoff measure test stress crossings clean
 
 all: netlists
 
@@ -35,16 +35,41 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/spad_channel.gds: $(LEAF_DRAWN:%=build/layout/%.gds)
 
-sim: netlists
+# the committed plot of the channel's layout, doc/spad_channel_layout.png, from the drawn GDS
+layout-plot: build/layout/spad_channel.gds
+	python3 layout/plot_layout.py $< doc/spad_channel_layout.png
+
+# the loads of the top cell's wires, from the flat extraction of the drawn top and of the leaves
+# (signoff extract writes build/extracted/CELL.spice); netlist/spad_channel.spice is generated
+# and committed, and wire-loads-check fails when it is not that of the layout as now drawn
+TOP_CONFIG := signoff/spad_channel_top.toml
+build/wire_loads.spice: layout netlists netlist/wire_loads.py netlist/spad_channel_drawn.spice
+	signoff extract $(TOP_CONFIG) spad_channel $(LEAVES)
+	python3 netlist/wire_loads.py build/extracted/spad_channel.spice build/extracted > $@.new
+	mv $@.new $@
+
+wire-loads: build/wire_loads.spice
+	cp build/wire_loads.spice netlist/spad_channel.spice
+
+wire-loads-check: build/wire_loads.spice
+	@diff -u netlist/spad_channel.spice build/wire_loads.spice || \
+	  { echo "netlist/spad_channel.spice is not that of the drawn top: run make wire-loads"; exit 1; }
+
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration in signoff/ (corners.toml and the locked limits are included by them);
+# each runs whole, and the target fails if any verdict is FAIL or ERROR
+CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlists layout wire-loads-check
+	@status=0; for c in $(CONFIGS); do \
+	  echo "signoff run $$c"; signoff run $$c || status=1; \
+	done; exit $$status
 
 # start-up with the comparator offset forced to -3 and +3 sigma and both servo integrators
 # preset to either rail, at every corner; too long for CI, so its figures are recorded
 STRESS_CORNERS := tt:1.2 ss_hot:1.08 ss_cold:1.08 ff_cold:1.32
-stress: netlists
+stress: netlists layout
 	@mkdir -p build/stress
 	@set -o pipefail; for cv in $(STRESS_CORNERS); do c=$${cv%%:*}; v=$${cv##*:}; \
 	  for offset in -0.014 0.014; do for start in 0 $$v; do \
@@ -56,10 +81,12 @@ stress: netlists
 # ff at 1.08 V and 125 C
 CROSSINGS := ss_bcs ff_wcs ff_low_hot
 CROSSING_BENCHES := channel zin bandwidth loops startup codes walk jitter
-crossings: netlists
-	@mkdir -p build/crossings
-	@set -o pipefail; for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$b --corner $$c | grep -E "^($$b|row) " | tee -a build/crossings/rows.txt || exit 1; \
+crossings: netlists layout
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  out=$$(signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1); \
+	  echo "$$out" | grep -E "^($$b|row) " | tee -a build/crossings/rows.txt; \
+	  echo "$$out" | grep -q "^$$b $$c: .*=" || { echo "$$b at $$c printed no figures"; exit 1; }; \
 	done; done
 
 clean:
