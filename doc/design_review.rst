@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading the specification, the locked rows
-and the plan and working concrete cases through them by hand. The tables below keep each case,
-its severity, the fix, and the run that covers it with the figure it gives now. Every figure is
-from the schematic (no layout), made by ``signoff run signoff/spad_channel.toml`` unless the
-run column names a ``signoff sim`` run or ``make stress``. Corner ranges run over tt, ss_hot,
-ss_cold and ff_cold.
+and the plan and working concrete cases through them by hand. The first two tables keep each
+case, its severity, the fix, and the run that covered it, with the figure it gave then: those
+figures are from the schematic of the first channel (no layout), made by
+``signoff run signoff/spad_channel.toml`` unless the run column names a ``signoff sim`` run or
+``make stress``, and they were not run again after the changes of the third part. The third
+part, "First channel", takes the review of the first channel (F1 to F8) with figures from the
+drawn channel. Corner ranges run over tt, ss_hot, ss_cold and ff_cold.
 
 First review
 ------------
@@ -144,14 +146,220 @@ unity crossing, and their stability is shown by settled steps rather than a marg
 startup row settles `sig` and `vth` within 5 mV in 0.30 to 0.82 us after the supply ramp, and
 the stress runs above settle from either rail of both integrators.
 
+First channel
+-------------
+
+The first channel was reviewed as netlists and waveforms, with extra benches at the corners and
+the crossings. Each finding is mended at its cause and held by a project row in
+signoff/spad_channel.toml at every CI corner. Unless the run column says otherwise, the figures
+now come from ``signoff run signoff/spad_channel.toml`` on the extracted leaves (each leaf's
+layout extracted by Magic with its wiring capacitance, the top's wires as the loads that
+``make wire-loads`` extracts from the drawn top cell).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure now
+   * - F1
+     - The positive loop's gain was near zero with the wrong sign (C4 of 6 um against a
+       1.95 pF gate cap, M4 starved), M1's gate rose with the current, and C1's zero sat at
+       18 to 32 GHz.
+     - high
+     - C4 is a 26 um cap_cmim against a 24 um CG1, a divider near one half; M4 is a PMOS
+       with its own rppd load R4, its swing limited at the load; C1 is 6 um, its zero near
+       the shunt crossover (design notes, "Positive loop that fed back negatively").
+     - loops bench: positive_gain_closed 0.288 to 0.380 (row at least 0.25), locked
+       positive_loop_gain 0.300 to 0.389 (at most 0.7); channel bench: gate_step_mv -3.8 to
+       -10.6 (row at most -1). Variants in the table below. Closed.
+   * - F2
+     - A 50 mV supply step in 1 ns fired the output at ss_cold (margin -34 mV).
+     - high
+     - The load of x is cascoded and takes its gates from a local reference whose nodes vl
+       and vc have 9 pF MOS capacitors to vdd, so the load current stays at a step; M4 is a
+       PMOS with its load to vss; the level shift takes its gates from vl and vc (design
+       notes, "Supply step through the gates of the load").
+     - supply bench: no edge at any corner; margin_min_mv 21.8 (tt), 27.6 (ss_hot), 18.3
+       (ss_cold), 19.5 (ff_cold) (row at least 10 mV). On the extraction the margin had
+       fallen to 8.84 mV at ff_cold with the whole filter of `vth` on vdd; the filter is
+       now three quarters to vdd and a quarter to vss (design notes, "Supply step at ff_cold
+       on the extraction"; attempts below). Closed.
+   * - F3
+     - An event moved the threshold for tens of nanoseconds: `vth` charged 5 to 7 mV and the
+       servos integrated the event's tail.
+     - high
+     - Large gate caps on the isolated bias gates; the hold is stretched past the end of
+       `out` (M74 weak PMOS charging M90), and the servos of the input stage are frozen as
+       long (design notes, "Event tails on the isolated gates", "Servos released inside the
+       anode's recharge tail").
+     - rate bench: one edge for each event at 30, 50 and 100 ns at every corner;
+       rate_shift_ps 7.39 (tt), 5.93 (ss_hot), 9.12 (ss_cold), 7.37 (ff_cold) (row at most
+       10 ps), with M90 3.8 um wide; attempts below. Closed.
+   * - F4
+     - The level-shift trim ran out of range at two crossings (23.4 and 57.3 mV) and the
+       design notes misstated its current.
+     - high
+     - The fixed level-shift current mirrors the load reference, so the trim covers only the
+       rest; the design note corrected (design notes, "Trim out of range at the crossings").
+     - channel bench: lowest threshold 39.5 (tt), 45.0 (ss_hot), 42.2 (ss_cold), 34.8
+       (ff_cold) mV (row 32 to 48 mV), trim current 13.5 to 18.5 uA; crossings in the last
+       table. Closed.
+   * - F5
+     - The shunt loop was only conditionally stable at ss_cold: a right-half-plane pole pair
+       near 50 MHz from the bias lines, which the margin measurement did not see.
+     - high
+     - The sink's gate is isolated from vbn by RS (10 kohm) with CS (10 pF), and the load's
+       gate has its own reference inside the input stage (design notes, "Bias lines inside
+       the shunt loop").
+     - loops bench: shunt_unstable_crossings 0 at every corner (row 0), phase margin 52.6 to
+       73.2 deg; the measurement's known-answer tests in tests/. Closed.
+   * - F6
+     - The comparator's tails left saturation at the slow corners.
+     - medium
+     - Both tails biased at low overdrive from a local diode, the second stage resized for
+       headroom; the first buffer stage now trips at the second stage's balance (design
+       notes, "Comparator trip point away from the second stage's balance").
+     - offset bench: tail_margin_mv 201 (tt), 53.0 (ss_hot), 89.9 (ss_cold), 325 (ff_cold)
+       (row at least 50). Closed.
+   * - F7
+     - The timing benches were not converged: walk moved from 57.7 to 62.9 ps with the
+       largest step.
+     - medium
+     - The walk and jitter benches put a breakpoint every 2 ps over the first 1.5 ns of each
+       ramp and keep a 100 ps largest step elsewhere.
+     - The table below: halving the step moves walk and jitter by less than 0.02%. Closed.
+   * - F8
+     - The planted fault's text did not say what it drew; a singular matrix at the threshold
+       generator's bypass node; the bandwidth's midband reference lay 3% under the in-band
+       maximum.
+     - low
+     - The fault (tests/faults/gate_cap_digit.patch) now says what it draws, in the
+       schematic and in the layout script. The bypass node is gone (design notes, "Singular
+       matrix in the first operating point"). The bandwidth bench takes the largest value
+       from 30 to 300 MHz as its reference.
+     - faults check of ``signoff run signoff/spad_channel.toml``: gate_cap_digit caught by
+       positive_gain_closed. Closed.
+   * - M1
+     - Mismatch: the channel's function and the spread of the lowest threshold over 30
+       samples at tt.
+     - high
+     - Rows function_mismatch (every sample) and threshold_spread (sigma).
+     - channel bench, 30 samples at tt: no wrong edge in any sample; threshold sigma
+       2.38 mV (row at most 5 mV), from 35.1 to 44.5 mV. Closed.
+
+Variants of the positive loop and C1 (F1). Schematic with the wire loads estimated before
+layout, the loops closed: the xschem netlist of the input stage with XC4 or XC1 deleted, run
+through the project's zin, bandwidth, loops, jitter and walk decks in ngspice at tt and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - Zin at 500 MHz (ohm)
+     - zin_max_ohm
+     - f3db_ghz
+     - shunt_pm_deg
+     - jitter_ps
+     - walk_ps
+   * - both loops
+     - tt
+     - 9.68
+     - 27.37
+     - 1.712
+     - 66.9
+     - 2.115
+     - 79.44
+   * - both loops
+     - ss_hot
+     - 18.96
+     - 32.65
+     - 1.181
+     - 83.9
+     - 2.669
+     - 81.51
+   * - C4 removed
+     - tt
+     - 22.70
+     - 27.37
+     - 1.321
+     - 96.8
+     - 1.869
+     - 84.90
+   * - C4 removed
+     - ss_hot
+     - 32.00
+     - 32.65
+     - 0.866
+     - 115.3
+     - 2.342
+     - 85.11
+   * - C1 removed
+     - tt
+     - 9.70
+     - 27.37
+     - 1.807
+     - 63.1
+     - 2.186
+     - 77.64
+   * - C1 removed
+     - ss_hot
+     - 19.19
+     - 32.65
+     - 1.286
+     - 77.6
+     - 2.804
+     - 78.97
+
+Without C4 the channel misses the bandwidth row at ss_hot (0.87 GHz) and Zin at 500 MHz more
+than doubles; the positive loop is what carries the band past 1 GHz at the slow corner. C1
+lowers the bandwidth by 5 to 8% and raises the phase margin by 4 to 6 deg; it stays for the
+margin at ff_cold, the lowest corner (52.6 deg on the extraction).
+
+Step sizes of the timing benches (F7). Schematic with estimated wire loads, tt, the walk and
+jitter decks with the breakpoint grid's step at 2 ps (as in CI) and at 1 ps: walk 79.48 and
+79.47 ps, jitter 2.1148 and 2.1147 ps.
+
+Records of the attempts on two rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rate_shift (F3). After a 10 mA event the anode and the gate of M1 recover over some 30 ns.
+While `freeze` is high the servos of the input stage hold; when it falls inside that tail they
+integrate it and leave `sig` off idle for the next event.
+
+1. M90, the stretch cap, 1.5 um to 3 um wide: 10.26 to 8.85 ps at ss_cold on the schematic
+   (``signoff sim signoff/spad_channel.toml rate --corner ss_cold --schematic``, before and
+   after), 10.006 ps on the extraction (``signoff run signoff/spad_channel.toml``).
+2. M90 3.8 um wide, the widest that its row allows: 9.12 ps at ss_cold on the extraction
+   (``signoff sim signoff/spad_channel.toml rate --corner ss_cold --samples 0``); met.
+
+supply_margin (F2). A fast supply step moves `vth` at once through its filter caps, and `sig`
+through R3 and, against it, through the anode and the gate of M1 times the gain from `a` to
+`sig`: `sig` follows about half of the step at the end of the 1 ns ramp at ff_cold and the whole
+of it within 5 ns at ss_cold.
+
+1. The load and cascode gates of x on vdd-referenced caps (the F2 fix): 11.2 mV at ff_cold on
+   the schematic, 8.84 mV (ff_cold, step down) on the extraction
+   (``signoff run signoff/spad_channel.toml``).
+2. The filter of `vth` half to vdd and half to vss: 21.4 (tt), 17.1 (ss_hot), 7.32 (ss_cold,
+   step up) and 28.4 mV (ff_cold) on the extraction (``make test``).
+3. Three quarters to vdd and a quarter to vss: 21.8 (tt), 27.6 (ss_hot), 18.3 (ss_cold) and
+   19.5 mV (ff_cold) on the extraction (``signoff sim signoff/spad_channel.toml supply startup
+   --corner tt,ss_hot,ss_cold,ff_cold --samples 0``); met, with start-up in 0.09 to 1.45 us.
+
 Crossings outside CI
 --------------------
 
 ``make crossings`` runs the channel, zin, bandwidth, loops, startup, codes, walk and jitter
-benches at three corners that CI does not run: ss with best-case passives at 1.08 V and
--40 C (ss_bcs), ff with worst-case passives at 1.32 V and -40 C (ff_wcs), and ff with typical
-passives at 1.08 V and 125 C (ff_low_hot). Every row that holds at the four CI corners holds
-there too.
+benches on the extracted leaves at three corners that CI does not run: ss with best-case
+passives at 1.08 V and -40 C (ss_bcs), ff with worst-case passives at 1.32 V and -40 C
+(ff_wcs), and ff with typical passives at 1.08 V and 125 C (ff_low_hot). The run was made
+while the filter of `vth` was changed from half to three quarters on vdd; the filter's split
+bears only on supply steps and the start-up, and none of these benches steps the supply.
 
 .. list-table::
    :header-rows: 1
@@ -161,43 +369,69 @@ there too.
      - ff_wcs
      - ff_low_hot
    * - largest Zin to 500 MHz (ohm)
-     - 23.5
-     - 21.8
-     - 27.6
+     - 26.5
+     - 23.2
+     - 28.9
+   * - Zin at 500 MHz (ohm)
+     - 9.79
+     - 12.8
+     - 20.2
    * - bandwidth (GHz)
-     - 1.69
-     - 2.46
-     - 1.56
+     - 1.52
+     - 1.79
+     - 1.12
    * - shunt phase margin (deg)
-     - 69.4
-     - 55.4
-     - 76.2
-   * - positive-loop gain
-     - 0.034
-     - 0.034
-     - 0.23
+     - 58.9
+     - 54.2
+     - 85.7
+   * - unstable crossings of the shunt loop
+     - 0
+     - 0
+     - 0
+   * - positive-loop gain, largest magnitude
+     - 0.376
+     - 0.369
+     - 0.229
+   * - positive-loop gain, real part, shunt loop closed
+     - 0.366
+     - 0.311
+     - 0.212
+   * - gate step of M1, 2 mA (mV)
+     - -6.2
+     - -13.1
+     - -1.8
    * - jitter estimate (ps rms)
-     - 3.04
-     - 1.85
-     - 2.06
+     - 2.57
+     - 1.91
+     - 2.27
    * - walk (ps)
-     - 50.1
-     - 59.2
-     - 73.3
+     - 76.0
+     - 77.7
+     - 96.6
    * - start-up (us)
-     - 0.30
-     - 0.51
-     - 0.33
+     - 0.73
+     - 0.17
+     - 0.78
    * - edges wrong, code 0 and code 15
      - 0, 0
      - 0, 0
      - 0, 0
+   * - largest code error (mV)
+     - 0.004
+     - 0.028
+     - 0.031
    * - lowest threshold above idle (mV)
-     - 23.4
-     - 41.0
-     - 57.3
+     - 35.1
+     - 42.1
+     - 41.3
+   * - level-shift trim current (uA)
+     - 6.4
+     - 24.0
+     - 24.6
 
-The lowest threshold is held to 36 to 44 mV at tt alone. Across corners it follows the idle
-drop of `sig`, which is the servo's reference current, set from ibias, times R3, so it moves
-with the sheet resistance of rppd and with the mirror ratio of the reference: from 23 mV at
-ss_bcs to 57 mV at ff_low_hot. The ratio of every code to that drop stays within 0.1 mV.
+Every row of the specification holds at the three crossings. The lowest threshold stays
+within 32 to 48 mV (F4). The project's positive-loop row (at least 0.25 at the CI corners)
+reads 0.212 at ff_low_hot, where the gate step is also the smallest (-1.8 mV); Zin (28.9 ohm)
+and the bandwidth (1.12 GHz) still hold there. The cause of the lower gain at that crossing was
+not analysed. The walk at ff_low_hot, 96.6 ps, is
+the closest to its limit of 100 ps of any corner.
