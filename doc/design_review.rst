@@ -197,7 +197,7 @@ layout extracted by Magic with its wiring capacitance, the top's wires as the lo
        long (design notes, "Event tails on the isolated gates", "Servos released inside the
        anode's recharge tail").
      - rate bench: one edge for each event at 30, 50 and 100 ns at every corner;
-       rate_shift_ps 7.39 (tt), 5.93 (ss_hot), 9.12 (ss_cold), 7.37 (ff_cold) (row at most
+       rate_shift_ps 7.35 (tt), 5.81 (ss_hot), 9.12 (ss_cold), 7.24 (ff_cold) (row at most
        10 ps), with M90 3.8 um wide; attempts below. Closed.
    * - F4
      - The level-shift trim ran out of range at two crossings (23.4 and 57.3 mV) and the
@@ -241,15 +241,18 @@ layout extracted by Magic with its wiring capacitance, the top's wires as the lo
        schematic and in the layout script. The bypass node is gone (design notes, "Singular
        matrix in the first operating point"). The bandwidth bench takes the largest value
        from 30 to 300 MHz as its reference.
-     - faults check of ``signoff run signoff/spad_channel.toml``: gate_cap_digit caught by
-       positive_gain_closed. Closed.
+     - faults check of ``signoff run signoff/spad_channel.toml`` in the CI run of commit
+       b978bf6: positive_gain_closed fell to 8e-6 at tt and ff_cold, but the ss_hot run found
+       no operating point within 30 minutes and the check failed. With ``rshunt=1e12`` that
+       ss_hot deck, run alone in ngspice, gives 7e-6 in 3.5 minutes; the faults check has not
+       been run again. Open until it is.
    * - M1
      - Mismatch: the channel's function and the spread of the lowest threshold over 30
        samples at tt.
      - high
      - Rows function_mismatch (every sample) and threshold_spread (sigma).
      - channel bench, 30 samples at tt: no wrong edge in any sample; threshold sigma
-       2.38 mV (row at most 5 mV), from 35.1 to 44.5 mV. Closed.
+       2.35 mV (row at most 5 mV), from 35.3 to 44.5 mV. Closed.
 
 Variants of the positive loop and C1 (F1). Schematic with the wire loads estimated before
 layout, the loops closed: the xschem netlist of the input stage with XC4 or XC1 deleted, run
