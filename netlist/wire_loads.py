@@ -91,16 +91,16 @@ def main():
                 inside[b] -= c
 
     # the flat extraction names a net of spad_channel_open xcore_NET, and the joined loop
-    # nets of spad_channel o and p; ports of the top keep their names
-    def drawn_cap(net):
-        if net in ("o", "fb"):
-            return top.get("o", 0.0) / 2, inside["o"] + inside["fb"], "o"
-        if net in ("p", "pg"):
-            return top.get("p", 0.0) / 2, inside["p"] + inside["pg"], "p"
+    # nets of spad_channel o and p; ports of the top keep their names. The wire of a joined
+    # pair is split evenly between its two ports.
+    def wire_cap(net):
+        for a, b in (("o", "fb"), ("p", "pg")):
+            if net in (a, b):
+                return (top.get(a, 0.0) - inside[a] - inside[b]) / 2
         key = net if net in open_ports else f"xcore_{net}"
         if key not in top:
             raise SystemExit(f"net {net} ({key}) is not in {top_path}")
-        return top[key], inside[net], key
+        return top[key] - inside[net]
 
     nets = []
     for tok in instances:
@@ -123,10 +123,7 @@ def main():
     out.append("* wire loads: each net's capacitance in the flat extraction of the top, less that of the")
     out.append("* leaves' ports on it (o with fb and p with pg are one net in the drawn top, split evenly)")
     for net in nets:
-        total, leaves, key = drawn_cap(net)
-        if net in ("o", "fb", "p", "pg"):
-            leaves = leaves / 2
-        wire = total - leaves
+        wire = wire_cap(net)
         if wire < -0.05e-15:
             raise SystemExit(f"net {net}: the leaves' ports hold {-wire * 1e15:.2f} fF more than "
                              f"the flat extraction of the top")
