@@ -244,8 +244,9 @@ layout extracted by Magic with its wiring capacitance, the top's wires as the lo
      - faults check of ``signoff run signoff/spad_channel.toml`` in the CI run of commit
        b978bf6: positive_gain_closed fell to 8e-6 at tt and ff_cold, but the ss_hot run found
        no operating point within 30 minutes and the check failed. With ``rshunt=1e12`` that
-       ss_hot deck, run alone in ngspice, gives 7e-6 in 3.5 minutes; the faults check has not
-       been run again. Open until it is.
+       ss_hot deck, run alone in ngspice, gives 7e-6 in 3.5 minutes. In the CI run of commit
+       87018bc, with ``rshunt=1e12``, the faults check caught it at all four corners (7.0e-6
+       to 8.6e-6, row at least 0.25).
    * - M1
      - Mismatch: the channel's function and the spread of the lowest threshold over 30
        samples at tt.
