@@ -1,25 +1,7 @@
 """Known-answer tests of the measurements made by the benches of the drawn leaves."""
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
-
-
-def run(case):
-    result = subprocess.run(["ngspice", "-b", str(CASES / case)], cwd=ROOT,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, text
+from ngspice_case import run
 
 
 def test_idle_gain_at_the_first_rising_drop():

@@ -1,26 +1,10 @@
 """Known-answer tests of the measurements that the benches include from benches/measure."""
 import pathlib
-import re
-import subprocess
 import tempfile
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
-
-
-def run(case):
-    result = subprocess.run(["ngspice", "-b", str(CASES / case)], cwd=ROOT,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, text
+from ngspice_case import ROOT, run
 
 
 def test_edges_counted_per_window():

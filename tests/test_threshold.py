@@ -1,24 +1,7 @@
 """Known-answer tests of the count-rate and supply-step measurements in benches/measure."""
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
-
-
-def run(deck):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, text
+from ngspice_case import CASES, ROOT, run
 
 
 def rate_deck(path, out, vth, sig, first=1):
