@@ -436,6 +436,17 @@ bears only on supply steps and the start-up, and none of these benches steps the
 Every row of the specification holds at the three crossings. The lowest threshold stays
 within 32 to 48 mV (F4). The project's positive-loop row (at least 0.25 at the CI corners)
 reads 0.212 at ff_low_hot, where the gate step is also the smallest (-1.8 mV); Zin (28.9 ohm)
-and the bandwidth (1.12 GHz) still hold there. The cause of the lower gain at that crossing was
-not analysed. The walk at ff_low_hot, 96.6 ps, is
+and the bandwidth (1.12 GHz) still hold there. The walk at ff_low_hot, 96.6 ps, is
 the closest to its limit of 100 ps of any corner.
+
+Cause of the low positive-loop gain at ff_low_hot, read from the operating point of the loops
+bench's deck at tt and at ff_low_hot with the schematic input stage in place of the extracted
+one (ngspice ``op`` and ``show``, outside CI): M1 leaves saturation. Its drain `x` sits at M3's
+gate-source voltage, which falls with a fast process and heat (558 mV at tt, 448 mV at
+ff_low_hot), while its source `in` stays near the fixed drop that vbg sets (284 and 276 mV). M1's
+drain-source voltage falls from 274 mV (vdsat 170 mV) to 172 mV (vdsat 215 mV); its gm falls
+from 27.7 to 22.1 mS and its output conductance doubles, from 2.3 to 4.8 mS, and the gain
+around the positive loop falls with them. The CI corners keep M1 in saturation: ss_hot and
+ff_cold each have only one of fast and hot. Not mended; the mend would raise `x` at fast and hot,
+for example with a longer M3 or a smaller MXD, and every row of the input stage would need its
+runs again. The miss stays listed here.
