@@ -124,7 +124,7 @@ on metal2. The areas are those of `signoff run signoff/spad_channel_top.toml`:
 The channel misses its area budget of 11,000 um2 by 38%: the leaves alone take 11,764 um2
 (doc/design_notes.rst, "Channel area over its budget"); the goal stands in signoff/pending.
 
-Pin positions on the top cell's edges: `in` on metal3 at the left edge (y 8.5 to 15.5 um),
+Pin positions on the top cell's edges, as layout/spad_channel.tcl draws them: `in` on metal3 at the left edge (y 8.5 to 15.5 um),
 `out` on metal4 at the right edge (y 60.9 um), code2, code1, code0 and code3 on metal4 at the
 bottom edge (x 101.5, 102.5, 103.5 and 126.0 um), `ibias` on metal5 at the top edge
 (x 97.9 um), vdd on the metal4 strap along the top (y 94.6 to 96.2 um) and vss on the metal2
@@ -134,9 +134,9 @@ strap along the bottom (y 0.3 to 0.9 um).
 
 | pin | direction | function |
 |---|---|---|
-| in | input | SPAD anode, held near 0.26 V |
+| in | input | SPAD anode, held at 0.28 V at tt (operating point of the loops bench's deck on the extracted leaves, run outside CI) |
 | out | output | rises when the avalanche current crosses the threshold; drives a TDC input and 50 fF |
-| code0 to code3 | input | static CMOS threshold code, code 0 lowest (40 mV + 10 mV per code at tt) |
+| code0 to code3 | input | static CMOS threshold code, code 0 lowest: (4 + code)/25 of the idle drop of `sig`, 39.5 mV at code 0 and 9.9 mV more per code at tt (CI run of b21c78a, extracted leaves) |
 | ibias | input | 50 uA sunk into the channel from the chip's reference |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -174,7 +174,7 @@ preset servo integrators).
 Both commands set up what they need on a fresh machine that has the tools above. `bash .ci/run`
 is what CI runs; it installs missing packages first and prints signoff/pending at the end.
 It takes 38 to 41 minutes on 8 cores, over the 30 minutes aimed at: of the 231 CPU-minutes of
-the channel configuration, the supply bench takes 58 (two 4 us runs at each corner), the rate
+the channel configuration in the run of 87018bc (read from its run folders' file times), the supply bench takes 58 (two 4 us runs at each corner), the rate
 bench 51 (four runs at each corner) and the 34 runs of the channel bench 62 (the four corners
 and 30 mismatch samples), all on the extracted leaves.
 
