@@ -11,7 +11,7 @@ LEAF_DRAWN := $(filter $(LEAVES),$(DRAWN))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all netlists layout wire-loads wire-loads-check layout-plot sim signoff measure test stress crossings clean
+.PHONY: all netlists layout wire-loads wire-loads-check layout-plot sim signoff measure test stress crossings sweep plots clean
 
 all: netlists
 
@@ -88,6 +88,31 @@ crossings: netlists layout
 	  echo "$$out" | grep -E "^($$b|row) " | tee -a build/crossings/rows.txt; \
 	  echo "$$out" | grep -q "^$$b $$c: .*=" || { echo "$$b at $$c printed no figures"; exit 1; }; \
 	done; done
+
+# the model's long sweeps: the model bench at the four corners, then every code and peak
+# current from 0.5 to 20 mA, against channel transients at codes 0, 7 and 15 at tt and ss_hot;
+# too long for CI, so the datasheet records its results
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+CHECKPOINT_CORNERS := tt ss_hot
+MODEL_RUNS := build/signoff/spad_channel.sim.model/spec/model
+sweep: netlists layout
+	@rm -rf build/sweep; mkdir -p build/sweep
+	@echo "make sweep at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" \
+	  > build/sweep/run.txt
+	@set -o pipefail; signoff sim $(CONFIG) model --samples 0 | tee build/sweep/model.txt
+	@for c in $(SWEEP_CORNERS); do mkdir -p build/sweep/$$c; \
+	  cp $(MODEL_RUNS)/$$c/model.json $(MODEL_RUNS)/$$c/response.txt $(MODEL_RUNS)/$$c/noise.txt \
+	    build/sweep/$$c/ || exit 1; \
+	done
+	@set -o pipefail; for c in $(CHECKPOINT_CORNERS); do \
+	  signoff sim $(CONFIG) walk --corner $$c --samples 0 --at code=0,7,15 | tee -a build/sweep/walk.txt; \
+	done
+	python3 model/checkpoints.py build/sweep/walk.txt > build/sweep/checkpoints.txt
+	python3 model/sweep.py build/sweep
+
+# the datasheet's plots of the model and of the AC runs, from the last make sweep
+plots:
+	python3 model/plots.py build/sweep doc
 
 clean:
 	rm -rf build
