@@ -97,6 +97,7 @@ CHECKPOINT_CORNERS := tt ss_hot
 CHECKPOINT_CODES := 0,7,15
 MODEL_RUNS := build/signoff/spad_channel.sim.model/spec/model
 sweep: netlists layout
+	@python3 -c 'import numpy, scipy' 2>/dev/null || python3 -m pip install --quiet numpy scipy
 	@rm -rf build/sweep; mkdir -p build/sweep
 	@echo "make sweep at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" \
 	  > build/sweep/run.txt
@@ -117,6 +118,7 @@ sweep: netlists layout
 
 # the datasheet's plots of the model and of the AC runs, from the last make sweep
 plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 model/plots.py build/sweep doc
 
 clean:
@@ -125,6 +127,7 @@ clean:
 # known-answer tests of the measurements in benches/measure
 measure:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+	@python3 -c 'import numpy, scipy' 2>/dev/null || python3 -m pip install --quiet numpy scipy
 	python3 -m pytest -q tests
 
 test: measure signoff

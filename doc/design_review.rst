@@ -450,3 +450,39 @@ around the positive loop falls with them. The CI corners keep M1 in saturation: 
 ff_cold each have only one of fast and hot. Not mended; the mend would raise `x` at fast and hot,
 for example with a longer M3 or a smaller MXD, and every row of the input stage would need its
 runs again. The miss stays listed here.
+
+Timing model
+------------
+
+The plan's model takes the transimpedance to `sig`, its poles, the noise density and the
+comparator's delay against overdrive from block runs. Run at tt on the extracted leaves, outside
+CI, a first model built that way failed past the crossing (M1 below), so the model gained one
+block run. The last column's figures are from the model bench on the extracted leaves in
+``make sweep`` at commit 341db69.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure now
+   * - M1
+     - A linear transimpedance to `sig` gives the comparator too much overdrive after the
+       crossing: at tt and 2 mA, 120 ps after it, 190 mV of `sig - vth` where the transistors
+       give 99 mV, because M6 turns off and `sig` compresses within its 247 mV idle drop.
+     - high
+     - The linear part ends at `a`; the output stage's DC transfer (benches/model/output_stage.sp)
+       and the `sig` node's pole follow. The comparator is a clipped gain stage and a clipped
+       integrator (doc/design_notes.rst).
+     - model bench: delay error at code 0 and 2 mA 0.96, 0.21, 0.016 and 0.68 % at tt, ss_hot,
+       ss_cold and ff_cold (row: at most 15 %).
+   * - M2
+     - The model's delay error grows with the code, as higher codes cross where `sig` is
+       compressed.
+     - low
+     - None: the locked row is at code 0. The checkpoints are recorded in the datasheet.
+     - checkpoints at tt and ss_hot: at most 2.4 % at code 0, 4.0 % at code 7, 10.0 % at
+       code 15, the model short at each.

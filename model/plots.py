@@ -91,7 +91,8 @@ def jitter(sweep, doc, run):
             code, value = np.array(points).T
             axis.plot(code, value, style, label=f"{corner} {float(peak):g} mA")
     axis.axhline(5, color="k", linewidth=0.6, linestyle=":")
-    axis.set(xlabel="code", ylabel="jitter (ps rms)", title="jitter against code")
+    axis.set(xlabel="code", ylabel="jitter (ps rms)", title="jitter against code",
+             xticks=range(0, 16, 3))
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=5, ncol=2)
     footer(figure, f"model; {run}")

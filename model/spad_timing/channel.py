@@ -9,7 +9,7 @@ from .comparator import Comparator, fit_comparator
 from .noise import integrated_noise, jitter
 from .output_stage import OutputStage, fit_pole
 from .records import RecordError, read_table
-from .threshold import CODES, threshold
+from .threshold import threshold
 from .transimpedance import Transimpedance, fit_transimpedance
 from .waveform import crossing, slope_at
 

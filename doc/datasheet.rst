@@ -1,0 +1,841 @@
+SPAD timing front end, one channel, IHP SG13G2
+================================================
+
+The channel reads the avalanche current of an external single-photon avalanche diode at its
+anode pin and produces a rising CMOS edge for a time-to-digital converter when that current
+crosses a programmable threshold. It is built from sg13_lv devices on one supply of 1.08 to
+1.32 V and works from -40 to 125 C.
+
+The input stage is a regulated common-gate current amplifier with two loops: an active shunt
+loop through an ohmic MOSFET with a feed-forward cap_cmim, and an AC-coupled positive loop,
+of gain below one, that lowers the input device's gate as the current rises. Together they
+hold the input impedance under 40 ohm into the gigahertz range, so the few picofarads of the
+detector's anode do not steal the early avalanche current. A common-source output stage
+turns the current into the comparator input `sig`, a continuous-time comparator compares it
+with `vth`, and a 25-unit resistor string between vdd and `sig` sets `vth` as a share of the
+output stage's idle drop, chosen by four static code pins. While `out` is high, a hold switch
+keeps the avalanche from moving `vth`, and the input stage's servos are frozen.
+
+::
+
+                   vdd
+                    |
+   in ─┬────────────────┐   a   ┌──────────────┐  sig   ┌────────────┐
+   anode   input_stage   ├──────►  output_stage ├───┬────►+           │ out
+       │  CG device,     │      │  M6, R3 rppd  │   │    │ comparator ├──┬──►
+       │  shunt + pos.   │      └──────────────┘   │ vth │ pre, gain, │  │
+       │  loops, servos, │      ┌──────────────┐   │ ┌──►-  inverters │  │
+       │  clamp          │      │ threshold_gen │◄──┘ │  └────────────┘  │
+   ibias ─► bias ────────┴─────►│ string, tree, │─────┘                  │
+                                │ hold, filter  │◄── code[3:0]   hold ◄──┘
+                                └──────────────┘
+
+Every figure below names the run that made it and says whether it comes from the extracted
+layout (Magic extraction of each drawn leaf with its wiring capacitance, and the top cell's
+wires as loads) or from the timing model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - in
+     - input
+     - SPAD anode; sinks the avalanche current and idles at 0.28 V at tt
+   * - out
+     - output
+     - rises when the avalanche current crosses the threshold; drives one TDC input
+       (sg13g2_inv_1) and 50 fF
+   * - code0 to code3
+     - input
+     - static CMOS threshold code, code 0 lowest
+   * - ibias
+     - input
+     - 50 uA reference current, sunk into the channel
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - supply vdd
+     - 1.08 to 1.32 V, fed through 0.5 ohm in every bench
+   * - temperature
+     - -40 to 125 C
+   * - bias current into ibias
+     - 50 uA
+   * - SPAD at the anode pin
+     - 2 pF to ground, 10 ohm in series, the pad's ESD diode pair and 50 fF
+   * - avalanche current
+     - rises in 500 ps to its peak, holds 3 ns, falls in 1 ns; 2 mA and 10 mA peaks in
+       the specification's rows, 0.5 to 20 mA in the model
+   * - code pins
+     - static, full swing, driven through 1 kohm
+   * - load on out
+     - one sg13g2_inv_1 input and 50 fF
+
+The corners of every table are tt (1.20 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
+passives), ss_cold (1.08 V, -40 C, worst-case passives) and ff_cold (1.32 V, -40 C,
+best-case passives).
+
+Electrical characteristics
+--------------------------
+
+Extracted layout, clean-clone CI run of commit b21c78a (`bash .ci/run`, which runs
+`signoff run` on every configuration), unless the row names another run. Rows marked
+(model bench) come from the AC and noise runs of the model bench in the `make sweep` run of
+commit 341db69, on the same extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - input impedance, DC to 500 MHz (ohm)
+     - at most 40
+     - 27.2
+     - 32.7
+     - 26.4
+     - 23.0
+   * - bandwidth, current to `sig`, 2 pF at the anode (GHz)
+     - at least 1
+     - 1.61
+     - 1.10
+     - 1.34
+     - 2.01
+   * - transimpedance to `sig` at 100 MHz, model bench (ohm)
+     -
+     - 625
+     - 1,090
+     - 1,441
+     - 396
+   * - shunt-loop phase margin (deg)
+     - at least 50
+     - 57.1
+     - 73.2
+     - 59.3
+     - 52.6
+   * - positive-loop gain, largest magnitude
+     - at most 0.7
+     - 0.329
+     - 0.300
+     - 0.389
+     - 0.339
+   * - threshold at code 0 above the idle level of `sig` (mV)
+     - 32 to 48
+     - 39.5
+     - 45.0
+     - 42.2
+     - 34.8
+   * - largest code error, 16 codes, against (4 + code)/25 of the idle drop (mV)
+     - at most 2
+     - 0.010
+     - 0.025
+     - 0.035
+     - 0.010
+   * - comparator delay, 10 mV overdrive, model bench (ps)
+     -
+     - 761
+     - 1,212
+     - 1,196
+     - 560
+   * - margin vth - sig after 50 mV supply steps in 1 ns (mV)
+     - at least 10
+     - 21.8
+     - 27.6
+     - 18.3
+     - 19.5
+   * - start-up, end of a 1 us supply ramp to idle (us)
+     - at most 2
+     - 0.80
+     - 1.45
+     - 0.84
+     - 0.09
+   * - delay shift of a 2 mA event 50 and 100 ns after a 10 mA event (ps)
+     - at most 10
+     - 7.35
+     - 5.81
+     - 9.12
+     - 7.24
+
+.. image:: impedance.png
+
+The transimpedance and the input impedance against frequency come from the AC run of the
+model bench (extracted layout, `make sweep` at commit 341db69). Below a few MHz the servos
+take the transimpedance to `sig` away, and a shallow peak near 5 MHz stands above the
+midband. The input impedance peaks at 44 to 52 ohm between 1.6 and 2.8 GHz over the corners,
+above the 500 MHz up to which the specification holds it under 40 ohm.
+
+Comparator offset sigma, untrimmed, is 5.28 mV over 30 mismatch samples at tt (limit 8 mV),
+and the spread of the code 0 threshold over the same samples is 2.35 mV. Every event of the
+channel transient at every corner and in every mismatch sample gives exactly one output edge.
+
+Timing characteristics
+----------------------
+
+The delay runs from the start of the avalanche current's ramp to the output's mid-rail
+crossing. At the lowest code, from the channel transient of the model bench (extracted layout,
+`make sweep` at commit 341db69); the walk row is that of the walk bench in the CI run of
+b21c78a, which gives the same delays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - delay, 2 mA (ps)
+     -
+     - 555.8
+     - 696.0
+     - 644.9
+     - 475.5
+   * - delay, 10 mA (ps)
+     -
+     - 474.1
+     - 611.2
+     - 578.5
+     - 392.3
+   * - walk, 2 mA to 10 mA (ps)
+     - at most 100 (stretch 50)
+     - 81.7
+     - 84.8
+     - 66.4
+     - 83.1
+
+Timing model
+~~~~~~~~~~~~
+
+The timing model (model/spad_timing, Python with numpy and scipy) gives the delay, walk and
+jitter for any code from 0 to 15, any peak current and any corner without a channel
+transient. Its parameters come from block runs on the extracted leaves at the same corner,
+made by the model bench (`model` in signoff/spad_channel.toml): the channel's AC response and
+.noise at code 0 with its operating point (benches/model/channel.sp), the output stage's DC
+transfer with its loads (benches/model/output_stage.sp), and the comparator alone on ten steps
+and ramps from its idle level (benches/model/comparator.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - model
+     - parameters from
+   * - avalanche current
+     - i(t) rises to I in 500 ps, holds 3 ns and falls in 1 ns
+     - the specification's SPAD
+   * - input stage, current to `a`
+     - Z(s) = d + sum of r_k / (s - p_k); a current ramp of slope S gives
+       S sum of r_k / p_k^2 (exp(p_k t) - 1 - p_k t) + S d t
+     - ten poles and residues fitted to the AC response from 1 MHz to 20 GHz (vector fitting)
+   * - output stage, `a` to `sig`
+     - tau_s dsig/dt = F(a) - sig
+     - F, the stage's DC transfer; tau_s from the ratio of the AC responses of `sig` and `a`,
+       100 MHz to 3 GHz
+   * - threshold
+     - vth = sig0 + (4 + code)/25 (vdd - sig0), held while the event lasts
+     - the idle levels of the operating point
+   * - comparator
+     - tau dy1/dt = g (sig - vth) - y1, then dy2/dt = k y1, both within +-L; the edge comes
+       t0 after y2 crosses zero
+     - g, tau, k, L and t0 fitted to the ten events of the comparator alone
+   * - jitter
+     - noise of sig - vth over the slope of sig - vth at its crossing
+     - the .noise run, 10 MHz to 10 GHz
+
+The output stage compresses: M6 turns off as `a` falls, so `sig` can rise by no more than the
+idle drop, about 247 mV at tt, and a linear transimpedance to `sig` would give the comparator
+far too much overdrive after the crossing. The model therefore takes its linear part only up to
+`a` and follows the output stage's own transfer curve from there.
+
+The model bench holds the model to a channel transient at the same corner, code 0, with a
+2 mA and a 10 mA event. Model bench in `make sweep` at commit 341db69 (extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - delay, code 0, 2 mA, model (ps)
+     -
+     - 550.5
+     - 694.6
+     - 645.0
+     - 472.3
+   * - delay, code 0, 2 mA, transistors (ps)
+     -
+     - 555.8
+     - 696.0
+     - 644.9
+     - 475.5
+   * - model delay error (%)
+     - at most 15
+     - 0.96
+     - 0.21
+     - 0.016
+     - 0.68
+   * - delay, code 0, 10 mA, model / transistors (ps)
+     -
+     - 462.8 / 474.1
+     - 602.8 / 611.2
+     - 571.2 / 578.5
+     - 385.0 / 392.3
+   * - walk, code 0, model / transistors (ps)
+     - at most 100
+     - 87.7 / 81.7
+     - 91.8 / 84.8
+     - 73.8 / 66.4
+     - 87.3 / 83.1
+   * - jitter, code 0, model / transistors (ps rms)
+     - at most 5
+     - 2.21 / 2.19
+     - 2.78 / 2.79
+     - 2.95 / 2.98
+     - 1.87 / 1.85
+   * - comparator fit, largest miss over its ten events (%)
+     -
+     - 1.1
+     - 2.6
+     - 3.4
+     - 1.6
+   * - comparator: g / tau (ps) / k (1/ns) / L (V) / t0 (ps)
+     -
+     - 13.7 / 191 / 30.1 / 0.54 / 164
+     - 12.9 / 209 / 10.2 / 0.58 / 214
+     - 13.2 / 195 / 8.7 / 0.56 / 201
+     - 15.9 / 179 / 47.0 / 0.47 / 120
+   * - pole of the sig node, tau_s (ps)
+     -
+     - 83
+     - 89
+     - 87
+     - 79
+
+The model's walk is 4 to 7 ps larger than the transistors' at every corner, because its
+delay at 10 mA is 7 to 11 ps short.
+
+Delay against code and peak current, model, tt (ps), from `make sweep` at commit 341db69:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0.5 mA
+     - 1 mA
+     - 2 mA
+     - 5 mA
+     - 10 mA
+     - 20 mA
+   * - 0
+     - 688.1
+     - 609.3
+     - 550.5
+     - 493.8
+     - 462.8
+     - 439.3
+   * - 3
+     - 756.5
+     - 657.7
+     - 588.1
+     - 524.2
+     - 490.4
+     - 465.1
+   * - 7
+     - 849.4
+     - 721.9
+     - 639.2
+     - 568.1
+     - 531.9
+     - 505.3
+   * - 11
+     - 967.5
+     - 798.9
+     - 703.0
+     - 626.2
+     - 588.4
+     - 561.1
+   * - 15
+     - 1205.6
+     - 912.8
+     - 802.1
+     - 720.6
+     - 682.0
+     - 654.5
+
+The same at ss_hot, the slowest corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0.5 mA
+     - 1 mA
+     - 2 mA
+     - 5 mA
+     - 10 mA
+     - 20 mA
+   * - 0
+     - 833.9
+     - 754.8
+     - 694.6
+     - 635.7
+     - 602.8
+     - 577.5
+   * - 3
+     - 897.7
+     - 803.1
+     - 733.7
+     - 668.2
+     - 632.5
+     - 605.4
+   * - 7
+     - 982.0
+     - 867.2
+     - 787.8
+     - 715.9
+     - 677.9
+     - 649.5
+   * - 11
+     - 1085.5
+     - 947.0
+     - 858.6
+     - 782.1
+     - 742.7
+     - 713.6
+   * - 15
+     - 1253.1
+     - 1078.3
+     - 982.0
+     - 902.3
+     - 862.2
+     - 832.9
+
+.. image:: delay_walk.png
+
+Walk from 2 mA to 10 mA against code, model (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0
+     - 87.7
+     - 91.8
+     - 73.8
+     - 87.3
+   * - 1
+     - 91.5
+     - 95.4
+     - 76.3
+     - 91.7
+   * - 2
+     - 94.8
+     - 98.5
+     - 78.3
+     - 95.6
+   * - 3
+     - 97.7
+     - 101.2
+     - 80.0
+     - 99.3
+   * - 4
+     - 100.4
+     - 103.7
+     - 81.5
+     - 102.7
+   * - 5
+     - 102.8
+     - 105.9
+     - 82.9
+     - 105.9
+   * - 6
+     - 105.2
+     - 108.0
+     - 84.1
+     - 109.0
+   * - 7
+     - 107.3
+     - 109.9
+     - 85.2
+     - 112.0
+   * - 8
+     - 109.4
+     - 111.6
+     - 86.2
+     - 114.8
+   * - 9
+     - 111.3
+     - 113.2
+     - 87.0
+     - 117.5
+   * - 10
+     - 113.0
+     - 114.6
+     - 87.7
+     - 120.1
+   * - 11
+     - 114.7
+     - 115.9
+     - 88.3
+     - 122.6
+   * - 12
+     - 116.2
+     - 117.1
+     - 88.8
+     - 125.0
+   * - 13
+     - 117.6
+     - 118.1
+     - 89.2
+     - 127.2
+   * - 14
+     - 118.9
+     - 119.0
+     - 89.6
+     - 129.4
+   * - 15
+     - 120.1
+     - 119.8
+     - 89.8
+     - 131.5
+
+The specification's walk row is for the lowest code. Walk grows with the code, as the 2 mA
+event needs longer than the 10 mA event to reach a higher threshold, and passes 100 ps
+from code 4 at tt and ff_cold and from code 3 at ss_hot; at ss_cold it stays under 100 ps
+at every code.
+
+Checkpoints of the model against channel transients (extracted layout, walk bench with
+`--at code=0,7,15` in `make sweep` at commit 341db69):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - peak (mA)
+     - transistors (ps)
+     - model (ps)
+     - error (%)
+   * - ss_hot
+     - 0
+     - 2
+     - 696.0
+     - 694.6
+     - -0.2
+   * - ss_hot
+     - 0
+     - 10
+     - 611.2
+     - 602.8
+     - -1.4
+   * - ss_hot
+     - 7
+     - 2
+     - 813.7
+     - 787.8
+     - -3.2
+   * - ss_hot
+     - 7
+     - 10
+     - 706.0
+     - 677.9
+     - -4.0
+   * - ss_hot
+     - 15
+     - 2
+     - 1091.2
+     - 982.0
+     - -10.0
+   * - ss_hot
+     - 15
+     - 10
+     - 952.9
+     - 862.2
+     - -9.5
+   * - tt
+     - 0
+     - 2
+     - 555.8
+     - 550.5
+     - -1.0
+   * - tt
+     - 0
+     - 10
+     - 474.1
+     - 462.8
+     - -2.4
+   * - tt
+     - 7
+     - 2
+     - 656.5
+     - 639.2
+     - -2.6
+   * - tt
+     - 7
+     - 10
+     - 551.5
+     - 531.9
+     - -3.6
+   * - tt
+     - 15
+     - 2
+     - 883.9
+     - 802.1
+     - -9.3
+   * - tt
+     - 15
+     - 10
+     - 743.3
+     - 682.0
+     - -8.3
+
+The model's delay is short at every checkpoint, by at most 2.4 % at code 0, 4.0 % at code 7
+and 10.0 % at code 15, and the error grows with the code. The model bench's locked row is
+held at code 0 and 2 mA only.
+
+Noise and jitter
+----------------
+
+The jitter is an estimate, as ngspice's devices are silent in a transient: the noise of
+`sig - vth` from a .noise run, integrated from 10 MHz to 10 GHz, over the slope of
+`sig - vth` at its crossing in the transient. At the lowest code (extracted layout, CI run of
+b21c78a, jitter bench; the larger of the 2 mA and 10 mA events):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - noise of sig - vth, 10 MHz to 10 GHz, model bench (mV rms)
+     -
+     - 1.50
+     - 2.04
+     - 2.44
+     - 1.12
+   * - jitter estimate, code 0 (ps rms)
+     - at most 5 (stretch 2)
+     - 2.20
+     - 2.79
+     - 2.97
+     - 1.85
+
+The model gives the jitter at every code from the same noise over the slope of its own
+`sig - vth` waveform (model, `make sweep` at commit 341db69):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt, 2 / 10 mA
+     - ss_hot, 2 / 10 mA
+     - ss_cold, 2 / 10 mA
+     - ff_cold, 2 / 10 mA
+   * - 0
+     - 2.21 / 1.35
+     - 2.78 / 1.74
+     - 2.95 / 1.89
+     - 1.87 / 1.11
+   * - 3
+     - 1.74 / 1.07
+     - 2.15 / 1.37
+     - 2.27 / 1.52
+     - 1.50 / 0.89
+   * - 7
+     - 1.60 / 1.04
+     - 1.95 / 1.33
+     - 2.07 / 1.52
+     - 1.39 / 0.85
+   * - 11
+     - 1.75 / 1.30
+     - 2.12 / 1.65
+     - 2.30 / 2.02
+     - 1.54 / 1.05
+   * - 15
+     - 2.42 / 2.10
+     - 2.95 / 2.69
+     - 3.40 / 3.34
+     - 2.12 / 1.69
+
+.. image:: jitter.png
+
+The jitter is least near code 7, where the crossing falls on the steepest part of the
+`sig` waveform, and largest at code 15, where it falls on the compressed top. It passes 5 ps
+only for events that barely reach the threshold: 6 of the sweep's 704 events, all at 0.5 or
+0.7 mA and codes 12 to 15, with 8.98 ps at ff_cold, code 13, 0.5 mA the largest. At code 0
+and 0.5 mA the model gives 3.4 to 4.7 ps over the corners.
+
+Power
+-----
+
+The idle power at tt is 6.86 mW (limit 8 mW), 5.7 mA from 1.2 V, of which the input stage's
+sink takes about 2 mA (extracted layout, CI run of b21c78a, power bench). The power row is
+judged at tt alone, and the other corners were not run.
+
+Layout
+------
+
+.. image:: spad_channel_layout.png
+
+The plot is drawn by `make layout-plot` from the GDS that the layout scripts write. Signal
+flows left to right: the anode pin and the input stage on the left, a column of five tracks,
+then the threshold generator at the bottom, the bias and the comparator above it and the
+output stage at the top right. vdd runs along the top on metal4 and vss along the bottom on
+metal2. DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every
+leaf and for the top (CI run of b21c78a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+   * - input_stage
+     - 7,876
+   * - threshold_generator
+     - 1,985
+   * - comparator
+     - 1,116
+   * - bias
+     - 501
+   * - output_stage
+     - 287
+   * - spad_channel, 156.0 by 97.1 um
+     - 15,151
+
+The channel is 38 % over its area budget of 11,000 um2, because the leaves alone take
+11,764 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position on the top cell
+   * - in
+     - metal3
+     - left edge, y 8.5 to 15.5 um
+   * - out
+     - metal4
+     - right edge, y 60.9 um
+   * - code2, code1, code0, code3
+     - metal4
+     - bottom edge, x 101.5, 102.5, 103.5 and 126.0 um
+   * - ibias
+     - metal5
+     - top edge, x 97.9 um
+   * - vdd
+     - metal4
+     - strap along the top, y 94.6 to 96.2 um
+   * - vss
+     - metal2
+     - strap along the bottom, y 0.3 to 0.9 um
+
+Application notes
+-----------------
+
+SPAD connection
+   Bond the SPAD's anode to `in` with the shortest wire, and bias its cathode at the
+   breakdown voltage plus the excess bias from a supply of its own. The pin idles at about
+   0.28 V and sinks the avalanche current. The rows of the specification hold with 2 pF of
+   anode capacitance and 10 ohm in series; more capacitance lowers the bandwidth and adds to
+   the delay. The channel does not quench the diode: the quench and recharge circuit belongs
+   on the cathode side. A clamp inside the input stage keeps `in` below 0.9 V when a large
+   avalanche overloads the loops.
+
+Bias current
+   Feed 50 uA into `ibias` from the chip's reference. Every bias of the channel is a copy of
+   it, so its error moves the idle drop of `sig`, and with it every threshold in proportion,
+   while the code steps stay a fixed share of that drop.
+
+Choice of code
+   Code 0 sits about 40 mV above the idle level of `sig` and gives the least jitter and walk.
+   Each code adds about 10 mV at tt. A higher code rejects small disturbances such as quench
+   crosstalk from a neighbour, at the cost of a longer delay, more walk and more jitter: the
+   model's tables above give the price at each peak current. Change the code between events,
+   since `vth` settles through its filter in about 20 ns.
+
+Count rate
+   The hold switch and the frozen servos keep an event from moving the threshold. A 2 mA
+   event 50 or 100 ns after a 10 mA event is timed within 10 ps of a lone one at every corner
+   (9.12 ps at ss_cold, CI run of b21c78a), and every event 30 ns after a 10 mA event still
+   gives one edge.
+
+Supply
+   Decouple vdd close to the channel. `sig` and `vth` move together when the supply moves: a
+   50 mV step of vdd in 1 ns leaves at least 18.3 mV of margin at every corner and gives no
+   false edge. After power-up the channel settles within 1.45 us of the end of a 1 us ramp.
+
+Records of the long sweeps
+--------------------------
+
+`make sweep` at commit 341db69 ran in 16 minutes on 8 cores and exited 0:
+
+1. the model bench at the four corners (`signoff sim signoff/spad_channel.toml model`), which
+   met the model rows at each corner with the figures above;
+2. the walk bench with `--at code=0,7,15` at tt and ss_hot, channel transients on the
+   extracted leaves with a 2 mA and a 10 mA event, as the checkpoints;
+3. model/sweep.py over 16 codes, 11 peak currents (0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 15 and
+   20 mA) and the four corners, 704 events, which wrote delay.csv, walk.csv, jitter.csv,
+   checkpoints.csv and summary.txt into build/sweep.
+
+Its summary:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - where
+   * - jitter at code 0, 2 and 10 mA (limit 5 ps rms)
+     - 2.95 ps rms
+     - ss_cold, 2 mA
+   * - jitter over all codes and peak currents
+     - 8.98 ps rms
+     - ff_cold, code 13, 0.5 mA
+   * - walk 2 to 10 mA at code 0 (limit 100 ps)
+     - 91.8 ps
+     - ss_hot
+   * - walk 2 to 10 mA over all codes
+     - 131.5 ps
+     - ff_cold, code 15
+   * - model error at the checkpoints
+     - 10.0 %
+     - ss_hot, code 15, 2 mA (the row's 15 % holds at code 0)
+   * - events with no output edge
+     - 3 of 704
+     - ff_cold, codes 13, 14 and 15 at 0.5 mA
+
+The three events without an edge are misses of the sweep, not of the model: at ff_cold the
+model's `sig` for a 0.5 mA event tops out below the thresholds of codes 13 to 15, so the model
+predicts that the channel does not fire. No channel transient was run at those points, so
+this is not checked on transistors. Before this run, the first `make sweep` at commit
+2ead2d4 stopped after its checkpoint transients, because the recipe took the walk bench's
+missed rows at codes 7 and 15 as a failure; the recipe now checks that every checkpoint
+printed its delays instead.

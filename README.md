@@ -24,6 +24,9 @@ avalanche diodes" (Electronics Letters, section "Circuit design").
 
 `hold` is `out`. While it is high, the threshold and both servos of the input stage are held.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions,
+electrical and timing characteristics over the corners, the layout and application notes.
+
 ## Results
 
 The channel is drawn in Magic (layout/, one script a cell) and every row below is judged on
@@ -61,7 +64,7 @@ Rows of the specification, locked in signoff/spad_channel.limits.toml:
 | edges wrong, code 0 | 0 | 0 | 0 | 0 | 0 | met |
 | lowest threshold above idle, tt (mV) | 36 to 44 | 39.5 | | | | met |
 | start-up settling (us) | at most 2 | 0.80 | 1.45 | 0.84 | 0.09 | met |
-| model delay against transistors (%) | at most 15 | | | | | pending: model not built |
+| model delay against transistors, code 0, 2 mA (%) | at most 15 | 0.96 | 0.21 | 0.016 | 0.68 | met |
 
 Rows of the project, in signoff/spad_channel.toml:
 
@@ -80,6 +83,8 @@ Rows of the project, in signoff/spad_channel.toml:
 | edges wrong, events 30, 50, 100 ns after 10 mA | 0 | 0 | 0 | 0 | 0 | met |
 | delay shift at 50 and 100 ns (ps) | at most 10 | 7.35 | 5.81 | 9.12 | 7.24 | met |
 | comparator tail margin above saturation (mV) | at least 50 | 201 | 53.0 | 89.9 | 325 | met |
+| model: threshold at code 0 (mV) | 32 to 48 | 39.5 | 45.0 | 42.2 | 34.8 | met |
+| model: jitter at code 0 (ps rms) | at most 5 | 2.21 | 2.78 | 2.95 | 1.87 | met |
 
 Rows of the leaves, each in its own configuration, and of the drawn top:
 
@@ -92,15 +97,48 @@ Rows of the leaves, each in its own configuration, and of the drawn top:
 | threshold generator: code error (mV) | at most 1 | 0.010 | 0.018 | 0.030 | 0.010 | met |
 | top: edges wrong, code 0, flat extraction of the drawn top | 0 | 0 | 0 | 0 | 0 | met |
 
+The three model rows come from the model bench, which fits the timing model to block runs on
+the extracted leaves at each corner and compares it with a channel transient (see "Timing
+model" below); their figures here are those of `make sweep` at commit 341db69, which runs the
+same bench.
+
 DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every leaf and
 for the top. A stretch row is printed and gates nothing. The planted faults: a via left out in
-the top cell (tests/faults/vbg_via_missing.patch) is caught by LVS. A capacitor typed 2.4 um
+the top cell (tests/faults/vbg_via_missing.patch) is caught by LVS. The output stage's load R3
+drawn 2 um wide instead of 1 um (tests/faults/load_width.patch) lowers the idle drop of `sig`
+from 247 to 150 mV at tt, and the model's lowest threshold falls to 21.1 to 27.4 mV over the
+corners, which the model_threshold row catches (`signoff run --only faults` at commit 341db69). A capacitor typed 2.4 um
 instead of 24 um in the input stage (tests/faults/gate_cap_digit.patch) leaves its plates
 floating, and the channel configuration runs ngspice with `rshunt=1e12` so that such a net has
 an operating point; in the CI run above the fault's positive-loop gain fell to 7.0e-6 to
 8.6e-6 at all four corners, and the row caught it. signoff/pending lists what is unmet or not
 built; doc/design_review.rst holds the review of the first channel with its runs, and the
 crossings outside CI; doc/design_notes.rst the failures met on the way.
+
+## Timing model
+
+model/spad_timing is a small Python package (numpy and scipy) that gives the channel's delay,
+walk and jitter at any code, peak current and corner without a transient. The SPAD current
+passes through the input stage's transimpedance to `a` (poles and residues fitted to the AC
+response), the output stage's DC transfer and the pole of the `sig` node, and then a model of
+the comparator (a clipped gain stage and a clipped integrator) fitted to its delay against
+overdrive and input slope. The threshold of each code is (4 + code)/25 of the idle drop of
+`sig`, and the jitter is the integrated noise of `sig - vth` from .noise over the slope at the
+crossing. The model bench, `model` in signoff/spad_channel.toml (model/bench.py), runs the block
+simulations at each corner through signoff on the extracted leaves (benches/model/), fits the
+model, runs the channel transient at code 0 as the reference, and prints `delay_error_pct`,
+the model's and the transistors' delay, walk and jitter. In `make sweep` at commit 341db69:
+
+| figure, code 0 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| delay at 2 mA, model / transistors (ps) | 550.5 / 555.8 | 694.6 / 696.0 | 645.0 / 644.9 | 472.3 / 475.5 |
+| walk 2 to 10 mA, model / transistors (ps) | 87.7 / 81.7 | 91.8 / 84.8 | 73.8 / 66.4 | 87.3 / 83.1 |
+| jitter, model / transistors (ps rms) | 2.21 / 2.19 | 2.78 / 2.79 | 2.95 / 2.98 | 1.87 / 1.85 |
+
+`make sweep` runs the model bench at the four corners, channel transients at codes 0, 7 and 15
+at tt and ss_hot as checkpoints, and the model over all 16 codes and peak currents from 0.5 to
+20 mA, and writes its tables into build/sweep. `make plots` then draws the datasheet's plots
+from them (matplotlib). The datasheet records the sweep's results and its misses.
 
 ## Layout
 
@@ -169,7 +207,9 @@ mismatch runs and the planted faults:
 
 Runs too long for CI, whose figures are recorded in doc/design_review.rst: `make crossings`
 (eight benches at three more corners) and `make stress` (start-up from forced offsets and
-preset servo integrators).
+preset servo integrators). `make sweep` (the timing model over every code, peak current and
+corner, about 16 minutes on 8 cores) is recorded in doc/datasheet.rst, and `make plots` draws
+the datasheet's plots from it.
 
 Both commands set up what they need on a fresh machine that has the tools above. `bash .ci/run`
 is what CI runs; it installs missing packages first and prints signoff/pending at the end.
@@ -189,5 +229,7 @@ and 30 mismatch samples), all on the extracted leaves.
 | benches/ | one ngspice deck per row of the specification and of the project, the leaves' own benches, and the shared surroundings |
 | benches/measure/ | the measurements that the decks include: edges per window, Tian's return ratio, phase margin, noise over slope, code errors, Zin, gain |
 | signoff/ | the locked limits, the configuration of the channel, of the drawn top and of each leaf, and the pending list |
-| tests/ | known-answer tests of the measurements (cases/ holds their decks) and planted faults (faults/), each a patch applied to a copy |
-| doc/ | design notes, the design review and the layout plot |
+| model/ | the timing model (spad_timing), its bench (bench.py), the sweep (sweep.py, checkpoints.py) and the datasheet's plots (plots.py) |
+| benches/model/ | the block runs of the model bench: the channel's AC, noise and transient, the output stage's DC transfer, the comparator's steps and ramps |
+| tests/ | known-answer tests of the measurements and of the model (cases/ holds their decks and records; cases/model/generate.py writes the model's) and planted faults (faults/), each a patch applied to a copy |
+| doc/ | the datasheet with its plots, design notes, the design review and the layout plot |
