@@ -29,8 +29,14 @@ def rows(path):
         return list(csv.DictReader(handle))
 
 
-def footer(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6, color="0.4")
+def finish(figure, axes, note, path):
+    """Grid, legend on the first axis, the run's note at the foot, and the PNG."""
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].legend(fontsize=7 if len(axes) > 1 else 5, ncol=1 if len(axes) > 1 else 2)
+    figure.text(0.01, 0.01, note, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=100)
 
 
 def impedances(sweep, doc, run):
@@ -47,12 +53,8 @@ def impedances(sweep, doc, run):
     right.axhline(40, color="k", linewidth=0.6, linestyle="--")
     right.set(xlabel="frequency (Hz)", ylabel="|Zin| (ohm)", title="input impedance at the pin",
               xlim=(1e5, 2e10))
-    for axis in (left, right):
-        axis.grid(True, which="both", linewidth=0.3)
-    left.legend(fontsize=7)
-    footer(figure, f"extracted leaves, AC runs of the model bench; {run}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(doc / "impedance.png", dpi=100)
+    finish(figure, (left, right), f"extracted leaves, AC runs of the model bench; {run}",
+           doc / "impedance.png")
 
 
 def timing(sweep, doc, run):
@@ -73,12 +75,9 @@ def timing(sweep, doc, run):
             left.plot(x, y, "o", color=line.get_color(), markersize=4, markerfacecolor="none")
     left.set(xlabel="peak current (mA)", ylabel="delay (ps)", title="delay, tt")
     right.set(xlabel="peak current (mA)", ylabel="delay - delay at 10 mA (ps)", title="walk, tt")
-    for axis in (left, right):
-        axis.grid(True, which="both", linewidth=0.3)
-    left.legend(fontsize=7)
-    footer(figure, f"lines: model; circles: channel transients (extracted leaves); {run}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(doc / "delay_walk.png", dpi=100)
+    finish(figure, (left, right),
+           f"lines: model; circles: channel transients (extracted leaves); {run}",
+           doc / "delay_walk.png")
 
 
 def jitter(sweep, doc, run):
@@ -93,11 +92,7 @@ def jitter(sweep, doc, run):
     axis.axhline(5, color="k", linewidth=0.6, linestyle=":")
     axis.set(xlabel="code", ylabel="jitter (ps rms)", title="jitter against code",
              xticks=range(0, 16, 3))
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=5, ncol=2)
-    footer(figure, f"model; {run}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(doc / "jitter.png", dpi=100)
+    finish(figure, (axis,), f"model; {run}", doc / "jitter.png")
 
 
 def main():
