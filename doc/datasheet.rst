@@ -91,7 +91,7 @@ best-case passives).
 Electrical characteristics
 --------------------------
 
-Extracted layout, clean-clone CI run of commit b21c78a (`bash .ci/run`, which runs
+Extracted layout, clean-clone CI run of commit 07ffa1c (`bash .ci/run`, which runs
 `signoff run` on every configuration), unless the row names another run. Rows marked
 (model bench) come from the AC and noise runs of the model bench in the `make sweep` run of
 commit 341db69, on the same extracted leaves.
@@ -190,7 +190,7 @@ Timing characteristics
 The delay runs from the start of the avalanche current's ramp to the output's mid-rail
 crossing. At the lowest code, from the channel transient of the model bench (extracted layout,
 `make sweep` at commit 341db69); the walk row is that of the walk bench in the CI run of
-b21c78a, which gives the same delays:
+07ffa1c, which gives the same delays:
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,8 @@ far too much overdrive after the crossing. The model therefore takes its linear 
 `a` and follows the output stage's own transfer curve from there.
 
 The model bench holds the model to a channel transient at the same corner, code 0, with a
-2 mA and a 10 mA event. Model bench in `make sweep` at commit 341db69 (extracted layout):
+2 mA and a 10 mA event. Model bench in `make sweep` at commit 341db69 (extracted layout); the
+CI run of 07ffa1c gave the same figures for the three model rows:
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +527,9 @@ Walk from 2 mA to 10 mA against code, model (ps):
 The specification's walk row is for the lowest code. Walk grows with the code, as the 2 mA
 event needs longer than the 10 mA event to reach a higher threshold, and passes 100 ps
 from code 4 at tt and ff_cold and from code 3 at ss_hot; at ss_cold it stays under 100 ps
-at every code.
+at every code. The checkpoint transients below give the transistors' walk at codes 7 and 15
+as 105.0 and 140.6 ps at tt and 107.7 and 138.4 ps at ss_hot, so the model reads low at
+code 15, where its delay error is largest.
 
 Checkpoints of the model against channel transients (extracted layout, walk bench with
 `--at code=0,7,15` in `make sweep` at commit 341db69):
@@ -623,7 +626,7 @@ Noise and jitter
 The jitter is an estimate, as ngspice's devices are silent in a transient: the noise of
 `sig - vth` from a .noise run, integrated from 10 MHz to 10 GHz, over the slope of
 `sig - vth` at its crossing in the transient. At the lowest code (extracted layout, CI run of
-b21c78a, jitter bench; the larger of the 2 mA and 10 mA events):
+07ffa1c, jitter bench; the larger of the 2 mA and 10 mA events):
 
 .. list-table::
    :header-rows: 1
@@ -696,7 +699,7 @@ Power
 -----
 
 The idle power at tt is 6.86 mW (limit 8 mW), 5.7 mA from 1.2 V, of which the input stage's
-sink takes about 2 mA (extracted layout, CI run of b21c78a, power bench). The power row is
+sink takes about 2 mA (extracted layout, CI run of 07ffa1c, power bench). The power row is
 judged at tt alone, and the other corners were not run.
 
 Layout
@@ -704,12 +707,13 @@ Layout
 
 .. image:: spad_channel_layout.png
 
-The plot is drawn by `make layout-plot` from the GDS that the layout scripts write. Signal
+The plot was drawn by `make layout-plot` at commit b978bf6, from the GDS that the layout
+scripts write; the layout has not changed since. Signal
 flows left to right: the anode pin and the input stage on the left, a column of five tracks,
 then the threshold generator at the bottom, the bias and the comparator above it and the
 output stage at the top right. vdd runs along the top on metal4 and vss along the bottom on
 metal2. DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every
-leaf and for the top (CI run of b21c78a).
+leaf and for the top (CI run of 07ffa1c).
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +788,7 @@ Choice of code
 Count rate
    The hold switch and the frozen servos keep an event from moving the threshold. A 2 mA
    event 50 or 100 ns after a 10 mA event is timed within 10 ps of a lone one at every corner
-   (9.12 ps at ss_cold, CI run of b21c78a), and every event 30 ns after a 10 mA event still
+   (9.12 ps at ss_cold, CI run of 07ffa1c), and every event 30 ns after a 10 mA event still
    gives one edge.
 
 Supply
