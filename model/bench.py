@@ -82,13 +82,13 @@ def main():
     except RecordError as error:
         raise SystemExit(f"model bench: {error}")
 
-    delays = {name: channel.delay(0, peak) for name, (_, peak) in EVENTS.items()}
+    peaks = [peak for _, peak in EVENTS.values()]
+    delays = dict(zip(EVENTS, channel.delays([0] * len(peaks), peaks)))
     if not all(np.isfinite(list(delays.values()))):
         raise SystemExit("model bench: the model gives no output edge at the lowest code")
     model_jitter = {name: channel.jitter(0, peak) for name, (_, peak) in EVENTS.items()}
     frequency, _, sig_response = channel.response
-    model_sig = channel.front.at(frequency) * channel.output_stage.gain(channel.idle_front) \
-        / (1 + 2j * np.pi * frequency * channel.output_stage.time_constant)
+    model_sig = channel.sig_response(frequency)
     band = (frequency >= 30e6) & (frequency <= 10e9)
     sig_error = np.sqrt(np.mean(np.abs(model_sig[band] - sig_response[band]) ** 2)) \
         / np.abs(sig_response[band]).max()

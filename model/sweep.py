@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spad_timing import Channel, RecordError  # noqa: E402
+from spad_timing import Channel, RecordError, jitter  # noqa: E402
 from spad_timing.summary import spread, worst  # noqa: E402
 from spad_timing.threshold import CODES  # noqa: E402
 
@@ -68,12 +68,12 @@ def main():
     delay_rows, jitter_rows, walk_rows = [], [], []
     missed = []
     for corner, channel in channels.items():
-        delays = channel.delays(codes, peaks)
-        crossings = channel.crossings(codes, peaks)
-        for code, peak, delay, (_, slope) in zip(codes, peaks, delays, crossings):
-            jitter = channel.noise_rms / slope if np.isfinite(slope) and slope > 0 else np.nan
+        inputs = channel.inputs(codes, peaks)
+        delays = channel.edges(inputs)
+        for code, peak, delay, (_, slope) in zip(codes, peaks, delays, channel.crossings(inputs)):
+            sigma = jitter(channel.noise_rms, slope) if np.isfinite(slope) else np.nan
             delay_rows.append([corner, code, peak * 1e3, f"{delay * 1e12:.1f}"])
-            jitter_rows.append([corner, code, peak * 1e3, f"{jitter * 1e12:.3f}"])
+            jitter_rows.append([corner, code, peak * 1e3, f"{sigma * 1e12:.3f}"])
             if np.isnan(delay):
                 missed.append(f"{corner} code {code} at {peak * 1e3:g} mA")
         table = delays.reshape(CODES, len(PEAKS_MA))

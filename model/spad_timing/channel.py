@@ -52,37 +52,38 @@ class Channel:
     def inputs(self, codes, peaks):
         """sig - vth from ramp start, one row for each pair of code and peak current."""
         time = self.time()
-        rows = []
-        for code, peak in zip(codes, peaks):
-            # a: the input stage's transimpedance, linear over the swing that reaches a
-            front = self.idle_front + self.front.event(time, peak, RISE_TIME, HOLD_TIME, FALL_TIME)
-            rows.append(front)
+
+        # a: the input stage's transimpedance, linear over the swing that reaches a, so one
+        # response to a 1 A event scales to every peak
+        unit = self.front.event(time, 1.0, RISE_TIME, HOLD_TIME, FALL_TIME)
+        front = self.idle_front + np.asarray(peaks, dtype=float)[:, None] * unit[None, :]
+
         # sig: the output stage's change from its idle level, on the channel's own idle sig
-        change = self.output_stage.respond(time, np.array(rows)) - self.output_stage.static(self.idle_front)
+        change = self.output_stage.respond(time, front) - self.output_stage.static(self.idle_front)
         sig = self.idle_sig + change
+
         # vth: held at its idle level, threshold above sig, while the event lasts
         levels = np.array([self.idle_sig + threshold(code, self.idle_drop) for code in codes])
         return sig - levels[:, None]
 
+    def edges(self, inputs):
+        """Delay in s from ramp start to the output edge for each row of inputs(); NaN where
+        the event is not seen."""
+        return self.comparator.edges(self.time(), inputs)
+
     def delays(self, codes, peaks):
-        """Delay in s from ramp start to the output edge; NaN where the event is not seen."""
         codes, peaks = np.broadcast_arrays(np.asarray(codes), np.asarray(peaks, dtype=float))
-        codes, peaks = codes.ravel(), peaks.ravel()
-        return self.comparator.edges(self.time(), self.inputs(codes, peaks))
+        return self.edges(self.inputs(codes.ravel(), peaks.ravel()))
 
     def delay(self, code, peak):
         return float(self.delays([code], [peak])[0])
 
-    def walk(self, code, low=2e-3, high=10e-3):
-        """Change of delay between two peak currents."""
-        first, second = self.delays([code, code], [low, high])
-        return abs(first - second)
-
-    def crossings(self, codes, peaks):
-        """Time and slope of the rising zero crossing of sig - vth for each code and peak."""
+    def crossings(self, inputs):
+        """Time and slope of the rising zero crossing of each row of inputs(); NaN for a row
+        that does not cross."""
         time = self.time()
         result = []
-        for row in self.inputs(np.ravel(codes), np.ravel(peaks)):
+        for row in inputs:
             try:
                 when = crossing(time, row)
             except RecordError:
@@ -93,10 +94,18 @@ class Channel:
 
     def jitter(self, code, peak):
         """rms jitter in s: integrated noise of sig - vth over its slope at the crossing."""
-        (when, slope), = self.crossings([code], [peak])
+        (when, slope), = self.crossings(self.inputs([code], [peak]))
         if np.isnan(when):
             return np.nan
         return jitter(self.noise_rms, slope)
+
+    def sig_response(self, frequency):
+        """Small-signal transimpedance to sig: to a, then the output stage's gain at idle over
+        the pole of the sig node."""
+        frequency = np.asarray(frequency, dtype=float)
+        gain = self.output_stage.gain(self.idle_front)
+        return self.front.at(frequency) * gain / (1 + 2j * np.pi * frequency
+                                                  * self.output_stage.time_constant)
 
     def to_dict(self):
         return {
