@@ -8,17 +8,7 @@ xdut inp inn out vbn vdd 0 comparator
 * sig through the output stage's load, from its idle level 40 mV below the lowest code to 10 mV
 * above it, at about the slope of a 2 mA event
 vsig sig 0 pwl(0 {vth_level-underdrive} 5n {vth_level-underdrive} {5n+edge} {vth_level+overdrive})
-xrsig sig inp 0 rppd w=1u l=2.2u m=1 b=0
-
-* vth through the threshold generator's filter
-vthr thr 0 {vth_level}
-xrthr thr inn 0 rppd w=0.5u l=19.4u m=1 b=0
-xcthr inn vdd cap_cmim w=36.5u l=36.5u m=1
-
-* TDC input, routing and the hold inputs of the channel
-xtdc out_tdc out vdd 0 sg13g2_inv_1
-xwire out 0 cparasitic c=50f
-xhold out 0 cparasitic c=10f
+.include benches/fixture_comparator.spice
 
 .save v(inp) v(inn) v(out) v(vdd)
 

@@ -21,16 +21,7 @@ vsig sig 0 pwl(0 {low}
 + 85n {low} 86n {vth_level+100m} 90n {vth_level+100m} 90.2n {low}
 + 95n {low} 97n {vth_level+60m} 101n {vth_level+60m} 101.2n {low})
 
-* sig through the output stage's source resistance, vth through the threshold filter
-xrsig sig inp 0 rppd w=1u l=2.2u m=1 b=0
-vthr thr 0 {vth_level}
-xrthr thr inn 0 rppd w=0.5u l=19.4u m=1 b=0
-xcthr inn vdd cap_cmim w=36.5u l=36.5u m=1
-
-* TDC input, routing and the hold inputs of the channel
-xtdc out_tdc out vdd 0 sg13g2_inv_1
-xwire out 0 cparasitic c=50f
-xhold out 0 cparasitic c=10f
+.include benches/fixture_comparator.spice
 
 .control
 set wr_singlescale
