@@ -30,18 +30,18 @@ def read_table(path, columns, rising=None):
     if not rows:
         raise RecordError(f"{path}: no rows under the column names")
 
-    # wrdata repeats the scale before each vector; a row's length must match the header's
-    for number, row in enumerate(rows, start=2):
+    # rows are counted under the column names, notes left out
+    for number, row in enumerate(rows, start=1):
         if len(row) != len(names):
-            raise RecordError(f"{path}:{number}: {len(row)} fields where the header has "
+            raise RecordError(f"{path}: row {number} has {len(row)} fields where the header has "
                               f"{len(names)} (truncated or garbled)")
     try:
         values = np.array(rows, dtype=float)
     except ValueError as error:
         raise RecordError(f"{path}: a field is not a number ({error})") from None
     if not np.all(np.isfinite(values)):
-        row = int(np.argwhere(~np.isfinite(values))[0][0]) + 2
-        raise RecordError(f"{path}:{row}: NaN or infinite value")
+        row = int(np.argwhere(~np.isfinite(values))[0][0]) + 1
+        raise RecordError(f"{path}: row {row} holds a NaN or infinite value")
 
     table = {name: values[:, names.index(name)] for name in columns}
     if rising is not None:
