@@ -9,7 +9,7 @@ crosses a programmable threshold. It is built from sg13_lv devices on one supply
 The input stage is a regulated common-gate current amplifier with two loops: an active shunt
 loop through an ohmic MOSFET with a feed-forward cap_cmim, and an AC-coupled positive loop,
 of gain below one, that lowers the input device's gate as the current rises. Together they
-hold the input impedance under 40 ohm into the gigahertz range, so the few picofarads of the
+hold the input impedance under 40 ohm from DC to 500 MHz, so the few picofarads of the
 detector's anode do not steal the early avalanche current. A common-source output stage
 turns the current into the comparator input `sig`, a continuous-time comparator compares it
 with `vth`, and a 25-unit resistor string between vdd and `sig` sets `vth` as a share of the
@@ -45,7 +45,8 @@ Pins
      - function
    * - in
      - input
-     - SPAD anode; sinks the avalanche current and idles at 0.28 V at tt
+     - SPAD anode; sinks the avalanche current and idles at 0.28 V at tt (operating point
+       of the loops bench's deck on the extracted leaves, run outside CI)
    * - out
      - output
      - rises when the avalanche current crosses the threshold; drives one TDC input
@@ -181,7 +182,8 @@ midband. The input impedance peaks at 44 to 52 ohm between 1.6 and 2.8 GHz over 
 above the 500 MHz up to which the specification holds it under 40 ohm.
 
 Comparator offset sigma, untrimmed, is 5.28 mV over 30 mismatch samples at tt (limit 8 mV),
-and the spread of the code 0 threshold over the same samples is 2.35 mV. Every event of the
+and the spread of the code 0 threshold over the same samples is 2.35 mV (CI run of 07ffa1c,
+schematic mismatch on the extracted leaves). Every event of the
 channel transient at every corner and in every mismatch sample gives exactly one output edge.
 
 Timing characteristics
@@ -260,7 +262,7 @@ and ramps from its idle level (benches/model/comparator.sp).
      - the .noise run, 10 MHz to 10 GHz
 
 The output stage compresses: M6 turns off as `a` falls, so `sig` can rise by no more than the
-idle drop, about 247 mV at tt, and a linear transimpedance to `sig` would give the comparator
+idle drop, 247 mV at tt (operating point of the model bench, `make sweep` at 341db69), and a linear transimpedance to `sig` would give the comparator
 far too much overdrive after the crossing. The model therefore takes its linear part only up to
 `a` and follows the output stage's own transfer curve from there.
 
@@ -698,8 +700,8 @@ and 0.5 mA the model gives 3.4 to 4.7 ps over the corners.
 Power
 -----
 
-The idle power at tt is 6.86 mW (limit 8 mW), 5.7 mA from 1.2 V, of which the input stage's
-sink takes about 2 mA (extracted layout, CI run of 07ffa1c, power bench). The power row is
+The idle power at tt is 6.86 mW (limit 8 mW), 5.7 mA from 1.2 V (extracted layout, CI run of
+07ffa1c, power bench). The input stage's sink is sized for 2 mA of it. The power row is
 judged at tt alone, and the other corners were not run.
 
 Layout
@@ -713,7 +715,7 @@ flows left to right: the anode pin and the input stage on the left, a column of 
 then the threshold generator at the bottom, the bias and the comparator above it and the
 output stage at the top right. vdd runs along the top on metal4 and vss along the bottom on
 metal2. DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every
-leaf and for the top (CI run of 07ffa1c).
+leaf and for the top. The areas are those of the CI run of 07ffa1c.
 
 .. list-table::
    :header-rows: 1
@@ -767,23 +769,26 @@ Application notes
 SPAD connection
    Bond the SPAD's anode to `in` with the shortest wire, and bias its cathode at the
    breakdown voltage plus the excess bias from a supply of its own. The pin idles at about
-   0.28 V and sinks the avalanche current. The rows of the specification hold with 2 pF of
-   anode capacitance and 10 ohm in series; more capacitance lowers the bandwidth and adds to
-   the delay. The channel does not quench the diode: the quench and recharge circuit belongs
-   on the cathode side. A clamp inside the input stage keeps `in` below 0.9 V when a large
-   avalanche overloads the loops.
+   0.28 V (see Pins) and sinks the avalanche current. The rows of the specification hold with
+   2 pF of anode capacitance and 10 ohm in series; more capacitance is expected to lower the
+   bandwidth and add to the delay, and was not simulated. The channel does not quench the
+   diode: the quench and recharge circuit belongs on the cathode side. A clamp inside the
+   input stage limits `in` when a large avalanche overloads the loops.
 
 Bias current
    Feed 50 uA into `ibias` from the chip's reference. Every bias of the channel is a copy of
-   it, so its error moves the idle drop of `sig`, and with it every threshold in proportion,
-   while the code steps stay a fixed share of that drop.
+   it, so an error in it is expected to move the idle drop of `sig`, and with it every
+   threshold in proportion, while each code stays the same share of that drop. Other bias
+   currents than 50 uA were not simulated.
 
 Choice of code
-   Code 0 sits about 40 mV above the idle level of `sig` and gives the least jitter and walk.
-   Each code adds about 10 mV at tt. A higher code rejects small disturbances such as quench
-   crosstalk from a neighbour, at the cost of a longer delay, more walk and more jitter: the
-   model's tables above give the price at each peak current. Change the code between events,
-   since `vth` settles through its filter in about 20 ns.
+   Code 0 sits 39.5 mV above the idle level of `sig` at tt (CI run of 07ffa1c, channel
+   bench), and each code adds 9.9 mV (CI run of b21c78a, codes bench). Code 0 gives the shortest delay and the least walk, while the
+   model's jitter is least near code 7 and largest at code 15. A higher code rejects small
+   disturbances such as quench crosstalk from a neighbour, at the cost of a longer delay and
+   more walk: the model's tables above give the price at each peak current. Change the code
+   between events. The codes bench steps the code every 300 ns, and every code lies within
+   its 2 mV row at the end of each step.
 
 Count rate
    The hold switch and the frozen servos keep an event from moving the threshold. A 2 mA
@@ -794,7 +799,8 @@ Count rate
 Supply
    Decouple vdd close to the channel. `sig` and `vth` move together when the supply moves: a
    50 mV step of vdd in 1 ns leaves at least 18.3 mV of margin at every corner and gives no
-   false edge. After power-up the channel settles within 1.45 us of the end of a 1 us ramp.
+   false edge. After power-up the channel settles within 1.45 us of the end of a 1 us ramp
+   (both from the CI run of 07ffa1c).
 
 Records of the long sweeps
 --------------------------

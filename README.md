@@ -148,7 +148,7 @@ The plot is drawn by `make layout-plot` (layout/plot_layout.py) from build/layou
 Signal flows left to right: the anode pin and the input stage on the left, a column of five
 tracks, then the threshold generator at the bottom, the bias and the comparator above it and
 the output stage at the top right; vdd runs along the top on metal4 and vss along the bottom
-on metal2. The areas are those of `signoff run signoff/spad_channel_top.toml`:
+on metal2. The areas are those of `signoff run signoff/spad_channel_top.toml` in the CI run of 07ffa1c:
 
 | cell | area (um2) |
 |---|---|
