@@ -213,8 +213,8 @@ the datasheet's plots from it.
 
 Both commands set up what they need on a fresh machine that has the tools above. `bash .ci/run`
 is what CI runs; it installs missing packages first and prints signoff/pending at the end.
-It takes 50 minutes on 8 cores (run of 07ffa1c, 295 CPU-minutes), over the 30 minutes aimed
-at. Of the 231 CPU-minutes of the channel configuration in the run of 87018bc (read from its
+It takes 41 to 50 minutes on 8 cores (runs of 800b409 and 07ffa1c, 259 and 295
+CPU-minutes), over the 30 minutes aimed at. Of the 231 CPU-minutes of the channel configuration in the run of 87018bc (read from its
 run folders' file times), the supply bench takes 58 (two 4 us runs at each corner), the rate
 bench 51 (four runs at each corner) and the 34 runs of the channel bench 62 (the four corners
 and 30 mismatch samples), all on the extracted leaves. The model bench adds about 24
