@@ -1,6 +1,6 @@
 jitter: noise of sig - vth over the slope at the crossing, lowest code, both ramps
-.param code=0 t1=100n p1=2m t2=200n p2=10m acmag=1 supply_start=1 supply_ramp=1n
-.param step=2p
+.param code=0 t1=10n p1=2m t2=40n p2=10m acmag=1 supply_start=1 supply_ramp=1n
+.param step=8p
 .include netlist/spad_channel.spice
 .include benches/fixture.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
@@ -15,11 +15,11 @@ rgrid2 grid2 0 1k
 * the .noise run is the estimate, since the devices are silent in a transient
 noise v(xdut.xcore.sig, xdut.xcore.vth) ispad dec 20 10meg 10g
 save v(out) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth)
-tran 5p 210n 0 100p
+tran 5p 42n 0 100p
 let slope_noise = noise2.onoise_total
 let slope_wave = v(xdut.xcore.sig) - v(xdut.xcore.vth)
-let slope_t1 = 100n
-let slope_t2 = 200n
+let slope_t1 = 10n
+let slope_t2 = 40n
 .endc
 .include benches/measure/slopes.ctl
 .control

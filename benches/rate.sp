@@ -1,6 +1,6 @@
 rate: a 2 mA event 30, 50 and 100 ns after the end of a 10 mA event, and a lone 2 mA event, lowest code
-.param code=0 t1=50n p1=10m gap=30n t2={t1+4.5n+gap} p2=2m acmag=0 supply_start=1 supply_ramp=1n
-.param step=2p
+.param code=0 t1=10n p1=10m gap=30n t2={t1+4.5n+gap} p2=2m acmag=0 supply_start=1 supply_ramp=1n
+.param step=8p
 .include netlist/spad_channel.spice
 .include benches/fixture.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
@@ -20,17 +20,17 @@ set rate_tmax = 100p
 alterparam p1=10m
 alterparam gap=30n
 reset
-let rate_t1 = 50n
-let rate_t2 = 54.5n + 30n
+let rate_t1 = 10n
+let rate_t2 = 14.5n + 30n
 let rate_first = 1
-let rate_stop = rate_t2 + 40n
+let rate_stop = rate_t2 + 20n
 tran 5p $&rate_stop 0 $rate_tmax
 let rate_wave = v(out)
 let rate_level = mean(v(vdd))/2
 let rate_vth = v(xdut.xcore.vth)
 let rate_sig = v(xdut.xcore.sig)
-let rate_idle_from = 30n
-let rate_idle_to = 49n
+let rate_idle_from = 2n
+let rate_idle_to = 9n
 .endc
 .include benches/measure/rate.ctl
 .control
@@ -45,17 +45,17 @@ set rate_sig_30 = "$&rate_sig_move"
 alterparam p1=10m
 alterparam gap=50n
 reset
-let rate_t1 = 50n
-let rate_t2 = 54.5n + 50n
+let rate_t1 = 10n
+let rate_t2 = 14.5n + 50n
 let rate_first = 1
-let rate_stop = rate_t2 + 40n
+let rate_stop = rate_t2 + 20n
 tran 5p $&rate_stop 0 $rate_tmax
 let rate_wave = v(out)
 let rate_level = mean(v(vdd))/2
 let rate_vth = v(xdut.xcore.vth)
 let rate_sig = v(xdut.xcore.sig)
-let rate_idle_from = 30n
-let rate_idle_to = 49n
+let rate_idle_from = 2n
+let rate_idle_to = 9n
 .endc
 .include benches/measure/rate.ctl
 .control
@@ -70,17 +70,17 @@ set rate_sig_50 = "$&rate_sig_move"
 alterparam p1=10m
 alterparam gap=100n
 reset
-let rate_t1 = 50n
-let rate_t2 = 54.5n + 100n
+let rate_t1 = 10n
+let rate_t2 = 14.5n + 100n
 let rate_first = 1
-let rate_stop = rate_t2 + 40n
+let rate_stop = rate_t2 + 20n
 tran 5p $&rate_stop 0 $rate_tmax
 let rate_wave = v(out)
 let rate_level = mean(v(vdd))/2
 let rate_vth = v(xdut.xcore.vth)
 let rate_sig = v(xdut.xcore.sig)
-let rate_idle_from = 30n
-let rate_idle_to = 49n
+let rate_idle_from = 2n
+let rate_idle_to = 9n
 .endc
 .include benches/measure/rate.ctl
 .control
@@ -95,17 +95,17 @@ set rate_sig_100 = "$&rate_sig_move"
 alterparam p1=0
 alterparam gap=100n
 reset
-let rate_t1 = 50n
-let rate_t2 = 54.5n + 100n
+let rate_t1 = 10n
+let rate_t2 = 14.5n + 100n
 let rate_first = 0
-let rate_stop = rate_t2 + 40n
+let rate_stop = rate_t2 + 20n
 tran 5p $&rate_stop 0 $rate_tmax
 let rate_wave = v(out)
 let rate_level = mean(v(vdd))/2
 let rate_vth = v(xdut.xcore.vth)
 let rate_sig = v(xdut.xcore.sig)
-let rate_idle_from = 30n
-let rate_idle_to = 49n
+let rate_idle_from = 2n
+let rate_idle_to = 9n
 .endc
 .include benches/measure/rate.ctl
 .control

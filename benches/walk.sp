@@ -1,33 +1,43 @@
-walk: delay from ramp start to the output edge, 2 mA and 10 mA events at the lowest code
-.param code=0 t1=100n p1=2m t2=200n p2=10m acmag=0 supply_start=1 supply_ramp=1n
-.param step=2p
+walk: delay from ramp start to the output edge, a 2 mA event and a 10 mA event at the lowest code
+.param code=0 t1=10n p1=2m t2=1 p2=0 acmag=0 supply_start=1 supply_ramp=1n
+.param step=8p
 .include netlist/spad_channel.spice
 .include benches/fixture.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
 
-* a breakpoint every step over the first 1.5 ns of each ramp, so that the edges are timed
-* finely without a small step over the whole run
-vgrid1 grid1 0 pulse(0 1 {t1} {step} {step} {step} {4*step} {1.5n/(4*step)})
-rgrid1 grid1 0 1k
-vgrid2 grid2 0 pulse(0 1 {t2} {step} {step} {step} {4*step} {1.5n/(4*step)})
-rgrid2 grid2 0 1k
+* a breakpoint every step over the first 1.5 ns of the ramp, so that the edge is timed finely
+* without a small step over the whole run
+vgrid grid 0 pulse(0 1 {t1} {step} {step} {step} {4*step} {1.5n/(4*step)})
+rgrid grid 0 1k
 
 .save v(out) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth)
 
+* each event in a run of its own from the operating point, timed from the ramp's start, because
+* meas keeps only seven digits of an absolute time
 .control
-tran 5p 210n 0 100p
+alterparam p1 = 2m
+reset
+tran 5p 14n 0 100p
 let half = mean(v(vdd))/2
 let ovdrive = v(xdut.xcore.sig) - v(xdut.xcore.vth)
-* timed from each ramp's start, because meas keeps only seven digits of an absolute time
-meas tran delay_2ma trig at=100n targ v(out) val=$&half rise=1 td=100n
-meas tran delay_10ma trig at=200n targ v(out) val=$&half rise=1 td=200n
-meas tran sig_2ma trig at=100n targ ovdrive val=0 rise=1 td=100n
-meas tran sig_10ma trig at=200n targ ovdrive val=0 rise=1 td=200n
-let delay_2ma_ps = delay_2ma*1e12
-let delay_10ma_ps = delay_10ma*1e12
+meas tran delay_one trig at=10n targ v(out) val=$&half rise=1 td=10n
+meas tran sig_one trig at=10n targ ovdrive val=0 rise=1 td=10n
+set delay_2ma = "$&delay_one"
+set sig_2ma = "$&sig_one"
+
+alterparam p1 = 10m
+reset
+tran 5p 14n 0 100p
+let half = mean(v(vdd))/2
+let ovdrive = v(xdut.xcore.sig) - v(xdut.xcore.vth)
+meas tran delay_one trig at=10n targ v(out) val=$&half rise=1 td=10n
+meas tran sig_one trig at=10n targ ovdrive val=0 rise=1 td=10n
+
+let delay_2ma_ps = $delay_2ma*1e12
+let delay_10ma_ps = delay_one*1e12
 let walk_ps = abs(delay_2ma_ps - delay_10ma_ps)
-let sig_cross_2ma_ps = sig_2ma*1e12
-let sig_cross_10ma_ps = sig_10ma*1e12
+let sig_cross_2ma_ps = $sig_2ma*1e12
+let sig_cross_10ma_ps = sig_one*1e12
 let comparator_2ma_ps = delay_2ma_ps - sig_cross_2ma_ps
 let comparator_10ma_ps = delay_10ma_ps - sig_cross_10ma_ps
 echo "walk_ps = $&walk_ps"

@@ -1,4 +1,5 @@
 """Known-answer tests of the measurements that the benches include from benches/measure."""
+import math
 import pathlib
 import tempfile
 
@@ -138,3 +139,98 @@ def test_negative_loop_reads_negative():
 def test_positive_loop_sweep_short_of_band_fails():
     _, text = run("positive_short_sweep.sp")
     assert "out of interval" in text or "failed" in text.lower()
+
+
+def test_margin_of_two_pole_loop():
+    figures, _ = run("margin_two_pole.sp")
+    # |T| = 1 where 100 / (|1 + jx| |1 + jx/100|) = 1, x in MHz
+    x = 78.64
+    assert figures["crossover_mhz"] == pytest.approx(x, rel=0.01)
+    phase = -math.degrees(math.atan(x)) - math.degrees(math.atan(x / 100))
+    assert figures["margin_deg"] == pytest.approx(180 + phase, abs=0.5)
+
+
+def test_margin_past_minus_180_fails():
+    # the wrapped phase would read +170 deg there, a margin of 350 deg
+    figures, text = run("margin_past_180.sp")
+    assert "margin_deg" not in figures
+    assert "past -180" in text
+
+
+def test_train_windows():
+    figures, _ = run("train_known.sp")
+    assert [figures[f"edges_{k}"] for k in range(3)] == [0, 1, 2]
+    assert figures["train_errors"] == 1
+    assert figures["delay_1_ns"] == pytest.approx(2.005, abs=0.002)
+    assert figures["delay_2_ns"] == pytest.approx(1.005, abs=0.002)
+    assert figures["idle_1_mv"] == pytest.approx(40, abs=0.1)
+    assert figures["idle_2_mv"] == pytest.approx(30, abs=0.1)
+    # the dip to -10 mV while out is high is no recovery; the later dips are
+    assert figures["recovery_0_mv"] == pytest.approx(40, abs=0.1)
+    assert figures["recovery_1_mv"] == pytest.approx(25, abs=0.1)
+    assert figures["recovery_2_mv"] == pytest.approx(5, abs=0.1)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("train_missing.sp", "train_wave"),
+    ("train_short.sp", "shorter than the train"),
+])
+def test_train_bad_input_fails(case, message):
+    figures, text = run(case)
+    assert "train_errors" not in figures
+    assert message in text
+
+
+@pytest.mark.parametrize("case, index", [
+    ("distance_below_last.sp", 2),
+    ("distance_below_first.sp", 1),
+])
+def test_distance_picks_largest_either_side_either_order(case, index):
+    figures, _ = run(case)
+    assert figures["distance_mv"] == pytest.approx(11, abs=1e-6)
+    assert figures["distance_at"] == index
+
+
+def test_distance_without_reference_fails():
+    figures, text = run("distance_missing.sp")
+    assert "distance_max" not in figures
+    assert "Error" in text
+
+
+def test_halving_brackets_threshold():
+    figures, _ = run("halving_known.sp")
+    assert figures["halving_low"] < 23.7 < figures["halving_high"]
+    assert figures["halving_high"] - figures["halving_low"] == pytest.approx(80 / 1024, abs=1e-3)
+
+
+def test_halving_outside_interval_fails():
+    figures, text = run("halving_outside.sp")
+    assert "halving_high" not in figures
+    assert "outside the search's interval" in text
+
+
+def test_staircase_largest_below_first_fired():
+    figures, _ = run("staircase_known.sp")
+    assert figures["largest_middle"] == 3
+    assert figures["largest_first"] == 0
+    assert figures["largest_none"] == 6
+
+
+def test_staircase_not_rising_fails():
+    figures, text = run("staircase_falling.sp")
+    assert "staircase_largest" not in figures
+    assert "do not rise" in text
+
+
+def test_phases_worst_of_sampled_sinusoid():
+    figures, _ = run("phases_known.sp")
+    # 2 + 5 sin(phase + 30 deg) peaks at 7, above its largest sample
+    assert figures["worst_shifted"] == pytest.approx(7, abs=1e-4)
+    assert figures["worst_negative"] == pytest.approx(7, abs=1e-4)
+    assert figures["sampled"] < 7
+
+
+def test_phases_need_four_samples():
+    figures, text = run("phases_three.sp")
+    assert "phases_worst" not in figures
+    assert "four samples" in text
