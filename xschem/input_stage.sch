@@ -34,12 +34,12 @@ C {lab_pin.sym} 80 360 0 0 {name=p21 lab=vbs}
 C {lab_pin.sym} 120 390 0 1 {name=p22 lab=vss}
 C {lab_pin.sym} 120 360 0 1 {name=p23 lab=vss}
 T {10 pF mos cap on the sink gate, so an event barely moves it} 210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=M1 l=0.2u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=M1 l=0.15u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=p24 lab=x}
 C {lab_pin.sym} 80 540 0 0 {name=p25 lab=pg}
 C {lab_pin.sym} 120 570 0 1 {name=p26 lab=in}
 C {lab_pin.sym} 120 540 0 1 {name=p27 lab=vss}
-T {common gate, gm1 near 30 mS} 210 520 0 0 0.2 0.2 {}
+T {common gate, gm1 near 25 mS; 0.15 um keeps it in saturation at fast and hot} 210 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 720 0 0 {name=MC l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 690 0 1 {name=p28 lab=in}
 C {lab_pin.sym} 80 720 0 0 {name=p29 lab=in}
@@ -159,60 +159,66 @@ C {lab_pin.sym} 2920 1110 0 1 {name=p102 lab=vss}
 C {lab_pin.sym} 2920 1080 0 1 {name=p103 lab=vss}
 T {2 pF mos cap on vbn} 3010 1060 0 0 0.2 0.2 {}
 T {positive loop} 4200 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 0 0 0 {name=M4 l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 -30 0 1 {name=p104 lab=y4s}
-C {lab_pin.sym} 4280 0 0 0 {name=p105 lab=g4}
-C {lab_pin.sym} 4320 30 0 1 {name=p106 lab=y}
-C {lab_pin.sym} 4320 0 0 1 {name=p107 lab=vdd}
-T {inverts x onto y, about 0.4 mA} 4410 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 180 0 0 {name=M4S l=0.2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 150 0 1 {name=p108 lab=vdd}
-C {lab_pin.sym} 4280 180 0 0 {name=p109 lab=vl}
-C {lab_pin.sym} 4320 210 0 1 {name=p110 lab=y4s}
-C {lab_pin.sym} 4320 180 0 1 {name=p111 lab=vdd}
-T {limits M4 to about 2.4 mA during an event; in triode at idle} 4410 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 360 0 0 {name=R4 w=1u l=1.4u m=1 body=vss model=rppd spiceprefix=X b=0}
-C {lab_pin.sym} 4300 330 0 1 {name=p112 lab=y}
-C {lab_pin.sym} 4300 390 0 1 {name=p113 lab=vss}
-T {load of M4 to vss, so y does not follow the supply} 4410 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 540 0 0 {name=MDP l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 510 0 1 {name=p114 lab=vdd}
-C {lab_pin.sym} 4280 540 0 0 {name=p115 lab=xr}
-C {lab_pin.sym} 4320 570 0 1 {name=p116 lab=xr}
-C {lab_pin.sym} 4320 540 0 1 {name=p117 lab=vdd}
-T {gate bias of M4, an eighth of its width} 4410 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 720 0 0 {name=MDN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 690 0 1 {name=p118 lab=xr}
-C {lab_pin.sym} 4280 720 0 0 {name=p119 lab=vbn}
-C {lab_pin.sym} 4320 750 0 1 {name=p120 lab=vss}
-C {lab_pin.sym} 4320 720 0 1 {name=p121 lab=vss}
-T {one bias unit for MDP} 4410 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 900 0 0 {name=CXR l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 870 0 1 {name=p122 lab=vdd}
-C {lab_pin.sym} 4280 900 0 0 {name=p123 lab=xr}
-C {lab_pin.sym} 4320 930 0 1 {name=p124 lab=vdd}
-C {lab_pin.sym} 4320 900 0 1 {name=p125 lab=vdd}
-T {holds xr to vdd} 4410 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 1080 0 0 {name=RF4 w=0.5u l=2u m=1 body=vss model=rppd spiceprefix=X b=0}
-C {lab_pin.sym} 4300 1050 0 1 {name=p126 lab=xr}
-C {lab_pin.sym} 4300 1110 0 1 {name=p127 lab=g4}
-T {with CC4 a high pass near 500 MHz, above the mid band} 4410 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4300 1260 0 0 {name=CC4 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 4300 1230 0 1 {name=p128 lab=x}
-C {lab_pin.sym} 4300 1290 0 1 {name=p129 lab=g4}
-T {couples x to M4} 4410 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4300 1440 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 4300 1410 0 1 {name=p130 lab=y}
-C {lab_pin.sym} 4300 1470 0 1 {name=p131 lab=p}
-T {couples y to the gate of M1} 4410 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 1620 0 0 {name=RPG w=0.5u l=20u m=1 body=vss model=rppd spiceprefix=X b=0}
-C {lab_pin.sym} 4300 1590 0 1 {name=p132 lab=vbg}
-C {lab_pin.sym} 4300 1650 0 1 {name=p133 lab=pg}
-T {feeds the gate from vbg, corner near 5 MHz} 4410 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4300 1800 0 0 {name=CG1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
-C {lab_pin.sym} 4300 1770 0 1 {name=p134 lab=pg}
-C {lab_pin.sym} 4300 1830 0 1 {name=p135 lab=vss}
-T {holds the gate of M1 with C4} 4410 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 0 0 0 {name=M4 l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 -30 0 1 {name=q257 lab=y}
+C {lab_pin.sym} 4280 0 0 0 {name=q258 lab=g4}
+C {lab_pin.sym} 4320 30 0 1 {name=q259 lab=vss}
+C {lab_pin.sym} 4320 0 0 1 {name=q260 lab=vss}
+T {steers about half of M4S away from R4, so y stays within 0 and 0.55 V} 4410 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 180 0 0 {name=M4C l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 150 0 1 {name=q261 lab=y4s}
+C {lab_pin.sym} 4280 180 0 0 {name=q262 lab=vc}
+C {lab_pin.sym} 4320 210 0 1 {name=q263 lab=y}
+C {lab_pin.sym} 4320 180 0 1 {name=q264 lab=vdd}
+T {cascode of M4S, density of M2C} 4410 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 360 0 0 {name=M4S l=0.2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 330 0 1 {name=q265 lab=vdd}
+C {lab_pin.sym} 4280 360 0 0 {name=q266 lab=vl}
+C {lab_pin.sym} 4320 390 0 1 {name=q267 lab=y4s}
+C {lab_pin.sym} 4320 360 0 1 {name=q268 lab=vdd}
+T {source of y, ten M2R units} 4410 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4300 540 0 0 {name=R4 w=1u l=3.6u m=1 body=vss model=rppd spiceprefix=X b=0}
+C {lab_pin.sym} 4300 510 0 1 {name=q269 lab=y}
+C {lab_pin.sym} 4300 570 0 1 {name=q270 lab=vss}
+T {load of y to vss, sets the loop gain} 4410 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 720 0 0 {name=MDP l=0.2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 690 0 1 {name=q271 lab=vdd}
+C {lab_pin.sym} 4280 720 0 0 {name=q272 lab=vl}
+C {lab_pin.sym} 4320 750 0 1 {name=q273 lab=xr}
+C {lab_pin.sym} 4320 720 0 1 {name=q274 lab=vdd}
+T {one M2R unit into the gate bias of M4} 4410 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 900 0 0 {name=MDN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 870 0 1 {name=q275 lab=xr}
+C {lab_pin.sym} 4280 900 0 0 {name=q276 lab=xr}
+C {lab_pin.sym} 4320 930 0 1 {name=q277 lab=vss}
+C {lab_pin.sym} 4320 900 0 1 {name=q278 lab=vss}
+T {gate bias of M4, a fifth of its width} 4410 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1080 0 0 {name=CXR l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 1050 0 1 {name=q279 lab=vss}
+C {lab_pin.sym} 4280 1080 0 0 {name=q280 lab=xr}
+C {lab_pin.sym} 4320 1110 0 1 {name=q281 lab=vss}
+C {lab_pin.sym} 4320 1080 0 1 {name=q282 lab=vss}
+T {holds xr to vss} 4410 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4300 1260 0 0 {name=RF4 w=0.5u l=2u m=1 body=vss model=rppd spiceprefix=X b=0}
+C {lab_pin.sym} 4300 1230 0 1 {name=q283 lab=xr}
+C {lab_pin.sym} 4300 1290 0 1 {name=q284 lab=g4}
+T {with CC4 a high pass near 500 MHz, above the mid band} 4410 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 1440 0 0 {name=CC4 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 1410 0 1 {name=q285 lab=x}
+C {lab_pin.sym} 4300 1470 0 1 {name=q286 lab=g4}
+T {couples x to M4} 4410 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 1620 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 1590 0 1 {name=q287 lab=y}
+C {lab_pin.sym} 4300 1650 0 1 {name=q288 lab=p}
+T {couples y to the gate of M1} 4410 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4300 1800 0 0 {name=RPG w=0.5u l=20u m=1 body=vss model=rppd spiceprefix=X b=0}
+C {lab_pin.sym} 4300 1770 0 1 {name=q289 lab=vbg}
+C {lab_pin.sym} 4300 1830 0 1 {name=q290 lab=pg}
+T {feeds the gate from vbg, corner near 5 MHz} 4410 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 1980 0 0 {name=CG1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 1950 0 1 {name=q291 lab=pg}
+C {lab_pin.sym} 4300 2010 0 1 {name=q292 lab=vss}
+T {holds the gate of M1 with C4} 4410 1960 0 0 0.2 0.2 {}
 T {level shift} 5600 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 0 0 0 {name=MLS l=0.2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5720 -30 0 1 {name=p136 lab=vdd}
@@ -317,12 +323,6 @@ C {lab_pin.sym} 7080 1980 0 0 {name=p199 lab=hold}
 C {lab_pin.sym} 7120 2010 0 1 {name=p200 lab=e}
 C {lab_pin.sym} 7120 1980 0 1 {name=p201 lab=vdd}
 T {hold switch} 7210 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7100 2160 0 0 {name=MW l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7120 2130 0 1 {name=p202 lab=e}
-C {lab_pin.sym} 7080 2160 0 0 {name=p203 lab=vdd}
-C {lab_pin.sym} 7120 2190 0 1 {name=p204 lab=t}
-C {lab_pin.sym} 7120 2160 0 1 {name=p205 lab=vss}
-T {weak path, settles t if hold sticks high} 7210 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7100 2340 0 0 {name=CT l=30u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7120 2310 0 1 {name=p206 lab=vss}
 C {lab_pin.sym} 7080 2340 0 0 {name=p207 lab=t}
@@ -372,12 +372,6 @@ C {lab_pin.sym} 8480 1080 0 0 {name=p235 lab=hold}
 C {lab_pin.sym} 8520 1110 0 1 {name=p236 lab=e2}
 C {lab_pin.sym} 8520 1080 0 1 {name=p237 lab=vdd}
 T {hold switch} 8610 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8500 1260 0 0 {name=MW2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8520 1230 0 1 {name=p238 lab=e2}
-C {lab_pin.sym} 8480 1260 0 0 {name=p239 lab=vdd}
-C {lab_pin.sym} 8520 1290 0 1 {name=p240 lab=t2}
-C {lab_pin.sym} 8520 1260 0 1 {name=p241 lab=vss}
-T {weak path, settles t2 if hold sticks high} 8610 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8500 1440 0 0 {name=CT2 l=30u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8520 1410 0 1 {name=p242 lab=vdd}
 C {lab_pin.sym} 8480 1440 0 0 {name=p243 lab=t2}
