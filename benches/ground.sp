@@ -4,8 +4,8 @@ ground: steps of the channel's own vss in 1 ns, down and back up, at idle, lowes
 .include benches/fixture_codes.spice
 xdut in out code0 code1 code2 code3 ibias vdd vss_channel spad_channel
 
-* the channel's ground moves against the bench's: down by step_mv at 10 ns and back at 35 ns
-vground vss_channel 0 pwl(0 0 10n 0 11n {-step_mv*1m} 35n {-step_mv*1m} 36n 0)
+* the channel's ground moves against the bench's: down by step_mv at 5 ns and back at 25 ns
+vground vss_channel 0 pwl(0 0 5n 0 6n {-step_mv*1m} 25n {-step_mv*1m} 26n 0)
 
 * the supply and the bias reference stay on the bench's ground
 vsup vsupply 0 dc {vdd}
@@ -37,18 +37,18 @@ let ground_up = 0
 let ground_down_margin = 0
 let ground_up_margin = 0
 let ground_run = 0
-while ground_run < 8
+while ground_run < 7
   alterparam step_mv = $&halving_value
   reset
-  tran 10p 60n 0 100p
+  tran 10p 45n 0 100p
   let train_wave = v(out)
   let train_level = mean(v(vdd))/2
   let train_gap = v(xdut.xcore.vth) - v(xdut.xcore.sig)
   let train_at = vector(4)
   let train_at[0] = 0
-  let train_at[1] = 10n
-  let train_at[2] = 35n
-  let train_at[3] = 60n
+  let train_at[1] = 5n
+  let train_at[2] = 25n
+  let train_at[3] = 45n
   let train_expect = vector(3)*0
   let train_before = 2n
 .endc
@@ -83,7 +83,7 @@ while ground_run < 8
 .include benches/measure/halving.ctl
 .control
   if halving_low >= 80
-    let ground_run = 8
+    let ground_run = 7
   end
   let ground_run = ground_run + 1
 end

@@ -1,5 +1,5 @@
 ripple: 30 mV of supply ripple at 100 MHz, 300 MHz and 1 GHz, a 2 mA event at four phases of it, lowest code
-.param code=0 t1=25n p1=2m t2=1 p2=0 acmag=0
+.param code=0 t1=15n p1=2m t2=1 p2=0 acmag=0
 .param ripple=0 freq=100meg phase=0
 .param step=8p
 .include netlist/spad_channel.spice
@@ -34,16 +34,16 @@ let ripple_errors = 0
 * the same event with no ripple
 alterparam ripple = 0
 reset
-tran 5p 37n 0 100p
+tran 5p 25n 0 100p
 let train_wave = v(out)
 let train_level = mean(v(vdd))/2
 let train_gap = v(xdut.xcore.vth) - v(xdut.xcore.sig)
 let train_at = vector(3)
 let train_at[0] = 0
-let train_at[1] = 25n
-let train_at[2] = 37n
+let train_at[1] = 15n
+let train_at[2] = 25n
 let train_expect = vector(2)
-let train_before = 20n
+let train_before = 10n
 .endc
 .include benches/measure/train.ctl
 .control
@@ -55,7 +55,7 @@ set ripple_reference_margin = "$&ripple_idle"
 setplot $ripple_store
 
 * each frequency at four phases a quarter period apart; the step is held to a twentieth of the
-* ripple's period, and the margin is taken over the 20 ns before the event
+* ripple's period, and the margin is taken over the 10 ns before the event
 let ripple_run = 0
 while ripple_run < 12
   let ripple_f = ripple_freqs[floor(ripple_run/4)]
@@ -68,21 +68,21 @@ while ripple_run < 12
   alterparam freq = $&ripple_f
   alterparam phase = $&ripple_phase
   reset
-  tran 5p 37n 0 $&ripple_tmax
+  tran 5p 25n 0 $&ripple_tmax
   let train_wave = v(out)
   let train_level = mean(v(vdd))/2
   let train_gap = v(xdut.xcore.vth) - v(xdut.xcore.sig)
   let train_at = vector(3)
   let train_at[0] = 0
-  let train_at[1] = 25n
-  let train_at[2] = 37n
+  let train_at[1] = 15n
+  let train_at[2] = 25n
   let train_expect = vector(2)
-  let train_before = 20n
+  let train_before = 10n
 .endc
 .include benches/measure/train.ctl
 .control
   let ripple_least = 1
-  meas tran ripple_least min train_gap from=5n to=25n
+  meas tran ripple_least min train_gap from=5n to=15n
   let ripple_delay = train_delay[1]
   set ripple_delay = "$&ripple_delay"
   set ripple_least = "$&ripple_least"

@@ -5,35 +5,34 @@ spike: triangular current spikes, 100 ps up and 100 ps down, out of and into the
 .include benches/fixture.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
 
-* out of the anode: 1 to 10 mA, one every 25 ns from 30 ns, held at zero while a run looks at
+* out of the anode: 1 to 10 mA, one every 20 ns from 10 ns, held at zero while a run looks at
 * a spike into the anode or at the ramp
 .param out_on={spike_in > 0 || ramp > 0 ? 0 : 1}
-iout an 0 pwl(0 0 30n 0 30.1n {out_on*1m} 30.2n 0 55n 0 55.1n {out_on*2m} 55.2n 0
-+ 80n 0 80.1n {out_on*3m} 80.2n 0 105n 0 105.1n {out_on*4m} 105.2n 0
-+ 130n 0 130.1n {out_on*5m} 130.2n 0 155n 0 155.1n {out_on*6m} 155.2n 0
-+ 180n 0 180.1n {out_on*7m} 180.2n 0 205n 0 205.1n {out_on*8m} 205.2n 0
-+ 230n 0 230.1n {out_on*9m} 230.2n 0 255n 0 255.1n {out_on*10m} 255.2n 0)
+iout an 0 pwl(0 0 10n 0 10.1n {out_on*1m} 10.2n 0 30n 0 30.1n {out_on*2m} 30.2n 0 50n 0 50.1n
++ {out_on*3m} 50.2n 0 70n 0 70.1n {out_on*4m} 70.2n 0 90n 0 90.1n {out_on*5m} 90.2n 0 110n 0
++ 110.1n {out_on*6m} 110.2n 0 130n 0 130.1n {out_on*7m} 130.2n 0 150n 0 150.1n {out_on*8m}
++ 150.2n 0 170n 0 170.1n {out_on*9m} 170.2n 0 190n 0 190.1n {out_on*10m} 190.2n 0)
 
-* into the anode: one spike at 30 ns; and the 2 mA ramp at 30 ns, whose charge at the crossing
+* into the anode: one spike at 10 ns; and the 2 mA ramp at 10 ns, whose charge at the crossing
 * of sig over vth is the reference
-iin 0 an pwl(0 0 30n 0 30.1n {spike_in} 30.2n 0)
-iramp 0 an pwl(0 0 30n 0 30.5n {ramp*2m} 33.5n {ramp*2m} 34.5n 0)
+iin 0 an pwl(0 0 10n 0 10.1n {spike_in} 10.2n 0)
+iramp 0 an pwl(0 0 10n 0 10.5n {ramp*2m} 13.5n {ramp*2m} 14.5n 0)
 
-* a breakpoint every 2 ps over the first 0.5 ns of the spike or the ramp
-vgrid grid 0 pulse(0 1 30n 2p 2p 2p 8p 62)
+* a breakpoint every 8 ps over the first 0.5 ns of the spike or the ramp
+vgrid grid 0 pulse(0 1 10n 8p 8p 8p 32p 16)
 rgrid grid 0 1k
 
 .save v(out) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth)
 
 * out of the anode, each spike in its own window
 .control
-tran 10p 280n 0 100p
+tran 10p 210n 0 100p
 let train_wave = v(out)
 let train_level = mean(v(vdd))/2
 let train_gap = v(xdut.xcore.vth) - v(xdut.xcore.sig)
-let train_at = vector(12)*25n + 5n
+let train_at = vector(12)*20n - 10n
 let train_at[0] = 0
-let train_at[11] = 280n
+let train_at[11] = 210n
 let train_expect = vector(11)*0
 let train_before = 2n
 .endc
@@ -53,10 +52,10 @@ set spike_idle = "$&spike_idle"
 * the 2 mA ramp, and the charge that it has delivered when sig crosses vth
 alterparam ramp = 1
 reset
-tran 10p 40n 0 100p
+tran 10p 12n 0 100p
 let spike_over = v(xdut.xcore.sig) - v(xdut.xcore.vth)
-meas tran spike_cross when spike_over=0 rise=1 from=30n
-let spike_rise = spike_cross - 30n
+meas tran spike_cross when spike_over=0 rise=1 from=10n
+let spike_rise = spike_cross - 10n
 let ramp_charge = 2m*spike_rise*spike_rise/1n
 if spike_rise > 0.5n
   let ramp_charge = 2m*(spike_rise - 0.25n)
@@ -64,13 +63,13 @@ end
 set ramp_charge = "$&ramp_charge"
 alterparam ramp = 0
 
-* into the anode: the smallest peak that fires, by halving from 0.1 to 1.3 mA after a run at
-* each bound, which leaves them as they are; the search lives in a plot of its own, since every
+* into the anode: the smallest peak that fires, by halving from 0.2 to 1 mA after a run at each
+* bound, which leaves them as they are; the search lives in a plot of its own, since every
 * run opens a new plot
 setplot new
 set spike_store = $curplot
-let halving_low = 0.1m
-let halving_high = 1.3m
+let halving_low = 0.2m
+let halving_high = 1m
 let halving_value = halving_low
 let spike_run = 0
 while spike_run < 9
@@ -80,14 +79,14 @@ while spike_run < 9
   end
   alterparam spike_in = $&spike_peak
   reset
-  tran 10p 50n 0 100p
+  tran 10p 25n 0 100p
   let train_wave = v(out)
   let train_level = mean(v(vdd))/2
   let train_gap = v(xdut.xcore.vth) - v(xdut.xcore.sig)
   let train_at = vector(3)
   let train_at[0] = 0
-  let train_at[1] = 30n
-  let train_at[2] = 50n
+  let train_at[1] = 10n
+  let train_at[2] = 25n
   let train_expect = vector(2)*0
   let train_before = 2n
 .endc

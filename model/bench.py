@@ -22,7 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
 # events of benches/model/channel.sp
-EVENTS = {"2ma": (20e-9, 2e-3), "10ma": (120e-9, 10e-3)}
+EVENTS = {"2ma": (10e-9, 2e-3), "10ma": (110e-9, 10e-3)}
 
 
 def simulate(deck, folder, parameters=""):

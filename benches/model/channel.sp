@@ -1,6 +1,6 @@
 model channel: idle levels, transimpedance and noise at the comparator input, and the transistor reference
-.param code=0 t1=20n p1=2m t2=120n p2=10m acmag=1 supply_start=1 supply_ramp=1n
-.param step=2p
+.param code=0 t1=10n p1=2m t2=110n p2=10m acmag=1 supply_start=1 supply_ramp=1n
+.param step=8p
 .include netlist/spad_channel.spice
 .include benches/fixture.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
@@ -40,7 +40,7 @@ wrdata noise.txt onoise_spectrum
 
 * both events at the lowest code
 save v(out) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth)
-tran 5p 130n 0 100p
+tran 5p 116n 0 100p
 let input = v(xdut.xcore.sig) - v(xdut.xcore.vth)
 let output = v(out)
 let supply = v(vdd)

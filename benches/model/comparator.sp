@@ -23,12 +23,34 @@ vsig sig 0 pwl(0 {low}
 
 .include benches/fixture_comparator.spice
 
+* a breakpoint every 4 ps over the first 3 ns of each event, where the output edges are timed
+vgrid0 grid0 0 pulse(0 1 5n 4p 4p 4p 16p 188)
+rgrid0 grid0 0 1k
+vgrid1 grid1 0 pulse(0 1 15n 4p 4p 4p 16p 188)
+rgrid1 grid1 0 1k
+vgrid2 grid2 0 pulse(0 1 25n 4p 4p 4p 16p 188)
+rgrid2 grid2 0 1k
+vgrid3 grid3 0 pulse(0 1 35n 4p 4p 4p 16p 188)
+rgrid3 grid3 0 1k
+vgrid4 grid4 0 pulse(0 1 45n 4p 4p 4p 16p 188)
+rgrid4 grid4 0 1k
+vgrid5 grid5 0 pulse(0 1 55n 4p 4p 4p 16p 188)
+rgrid5 grid5 0 1k
+vgrid6 grid6 0 pulse(0 1 65n 4p 4p 4p 16p 188)
+rgrid6 grid6 0 1k
+vgrid7 grid7 0 pulse(0 1 75n 4p 4p 4p 16p 188)
+rgrid7 grid7 0 1k
+vgrid8 grid8 0 pulse(0 1 85n 4p 4p 4p 16p 188)
+rgrid8 grid8 0 1k
+vgrid9 grid9 0 pulse(0 1 95n 4p 4p 4p 16p 188)
+rgrid9 grid9 0 1k
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(inp) v(inn) v(out) v(vdd)
-tran 1p 105n 0 2p
+tran 1p 105n 0 50p
 let input = v(inp) - v(inn)
 let output = v(out)
 let supply = v(vdd)
