@@ -85,6 +85,11 @@ proc mim {name x y side} {
     magic::gencell sg13g2::cap_cmim $name w $side l $side
 }
 
+# the same, placed by the upper right corner of its plate
+proc mim_from_corner {name x y side} {
+    mim $name [format %.3f [expr {$x - $side - 1.2}]] [format %.3f [expr {$y - $side - 1.2}]] $side
+}
+
 # stripe i and finger j of a device with nf fingers of length l, and the device's width
 proc stripe {cx nf l i} { return [expr {$cx - $nf * ($l + 0.38) / 2.0 + $i * ($l + 0.38)}] }
 proc finger {cx nf l j} { return [expr {$cx - $nf * ($l + 0.38) / 2.0 + ($j + 0.5) * ($l + 0.38)}] }
@@ -212,7 +217,7 @@ proc port_label {name layer x y} {
 }
 
 # rows, bottom to top: N1 the sink and the clamp on the vss rail, N2 the input device, the
-# second stage and the servo nmos, a band of resistors, P2 the cascodes and M4, P1 the load
+# second stage, M4 and the servo nmos, a band of resistors, P2 the cascodes and M4S, P1 the load
 # M2A and the servo pmos, then the mos capacitors under the mim plates
 set yb_n1 3.2
 set yb_n2 9.1
@@ -244,10 +249,10 @@ for {set j 0} {$j < 16} {incr j 3} {
 }
 
 # N2: M1 above MC and the start of MS, MR1 on the in bus, M3 and MXD on x; small resistors
-# between; the servo nmos at the right under their pmos
+# and M4 between; the servo nmos at the right under their pmos
 
-set end_m [row 1.5 $yb_n2 0.5 1 {
-    M1 sg13_lv_nmos 5 0.2 40
+set end_m [row 3.5 $yb_n2 0.5 1 {
+    M1 sg13_lv_nmos 5 0.15 40
     MR1 sg13_lv_nmos 3.5 0.13 1
     M3 sg13_lv_nmos 5 0.13 16
     MXD sg13_lv_nmos 3.25 0.13 4
@@ -257,19 +262,19 @@ foreach dy {0.45 0.95 1.45 1.95} { lappend in_n2 [expr {$yb_n2 + $dy}] }
 set x_n2 [expr {$yb_n2 + 2.9}]
 set o_n2 [expr {$yb_n2 + 3.5}]
 set vss_n2 [expr {$yb_n2 + 0.75}]
-taps M1 40 0.2 {in x} [dict create in $in_n2 x $x_n2]
+taps M1 40 0.15 {in x} [dict create in $in_n2 x $x_n2]
 taps MR1 1 0.13 {in fb} [dict create in $in_n2]
 taps M3 16 0.13 {vss o} [dict create vss $vss_n2 o $o_n2]
 taps MXD 4 0.13 {vss x} [dict create vss $vss_n2 x $x_n2]
 # the in bus over N2 is 2 um wide, since M1's source carries the event; x runs over M1 and
 # over MXD only, so it stays off MR1 and M3
 rect metal2 1.0 [expr {$yb_n2 + 0.2}] [lindex [span MR1 1 0.13 0 0] 1] [expr {$yb_n2 + 2.2}]
-hwire metal2 $x_n2 1.0 [lindex [span M1 40 0.2 39 39] 1]
+hwire metal2 $x_n2 1.0 [lindex [span M1 40 0.15 39 39] 1]
 hwire metal2 $x_n2 {*}[span MXD 4 0.13 1 3]
 hwire metal2 $o_n2 {*}[span M3 16 0.13 1 15]
 hwire metal2 $vss_n2 [lindex [span M3 16 0.13 0 0] 0] [lindex [span MXD 4 0.13 4 4] 1]
 
-set ends [strip_ends M1 40 0.2]
+set ends [strip_ends M1 40 0.15]
 gate_strip [lindex $ends 0] [lindex $ends 1] [expr {$yb_n2 + 5.22}] 1
 set ends [strip_ends M3 16 0.13]
 gate_strip [lindex $ends 0] [lindex $ends 1] [expr {$yb_n2 + 5.22}] 1
@@ -285,11 +290,13 @@ vwire metal2 [finger $centre(MXD) 4 0.13 1] $x_n2 [expr {$pad_mxd + 0.2}]
 vwire metal1 [expr {[lindex $ends 0] + 0.1}] $pad_mxd [expr {$yb_n2 + 5.4}] 0.2
 hwire metal1 [expr {$yb_n2 + 5.27}] [expr {[lindex [strip_ends M3 16 0.13] 1] - 0.1}] [expr {[lindex $ends 0] + 0.2}] 0.26
 
-# the servo nmos in N2, each under the pmos it talks to: M2DN and MDN share their vss stripe,
-# the seven MNR units run in series in one diffusion and end in M2N, MNQ and MNM share vss
+# the servo nmos in N2, each under the pmos it talks to: the seven MNR units run in series in
+# one diffusion and end in M2N, MNQ and MNM share vss; the gap after M2DN takes the climb of xr
 set x_misc 55.3
-set end_misc [row $x_misc $yb_n2 0.4 1 {
-    M2DN_MDN sg13_lv_nmos 5 1 2
+row $x_misc $yb_n2 0.4 1 {
+    M2DN sg13_lv_nmos 5 1 1
+}
+set end_misc [row 58.76 $yb_n2 0.4 1 {
     MLT sg13_lv_nmos 4 1 2
     MNRC sg13_lv_nmos 5 0.13 1
     MNR_M2N sg13_lv_nmos 5 1 8
@@ -300,7 +307,7 @@ set end_misc [row $x_misc $yb_n2 0.4 1 {
     MIN sg13_lv_nmos 0.5 0.13 1
 }]
 set misc_n2 {
-    M2DN_MDN 2 1 {vc vss xr} 5
+    M2DN 1 1 {vc vss} 5
     MLT 2 1 {a sl a} 4
     MNRC 1 0.13 {e r6} 5
     MNR_M2N 8 1 {r6 r5 r4 r3 r2 r1 r0 vss vln} 5
@@ -316,13 +323,13 @@ foreach {name nf l nets w} $misc_n2 {
     set pad($name) [expr {$yb_n2 + $w + 0.22}]
     gate_strip [lindex $ends 0] [lindex $ends 1] $pad($name) 1
 }
-hwire metal2 $vss_n2 [lindex [span M2DN_MDN 2 1 1 1] 0] [lindex [span MNQ_MNM 2 2 1 1] 1]
+hwire metal2 $vss_n2 [lindex [span M2DN 1 1 1 1] 0] [lindex [span MNQ_MNM 2 2 1 1] 1]
 
 # MIN stands past the end of MS, so its source drops straight onto the vss rail
 vwire metal1 [stripe $centre(MIN) 1 0.13 0] 2.5 [expr {$yb_n2 + 0.2}]
 
 # P2: M2C in two halves with its reference M2RC between them, so the reference sees the same
-# gradient; M3L over M3, then M2B, M4 and its sink M4S; gate strips below
+# gradient; M3L over M3, then M2B, M4C over M4 and its source M4S; gate strips below
 
 set end_p2 [row 1.5 $yb_p2 0.4 -1 {
     M2C_1 sg13_lv_pmos 5 0.13 20
@@ -330,8 +337,8 @@ set end_p2 [row 1.5 $yb_p2 0.4 -1 {
     M2C_2 sg13_lv_pmos 5 0.13 20
     M3L sg13_lv_pmos 5 0.3 16
     M2B sg13_lv_pmos 5 0.3 8
-    M4 sg13_lv_pmos 4 0.13 24
-    M4S sg13_lv_pmos 5 0.2 48
+    M4C sg13_lv_pmos 4 0.13 24
+    M4S sg13_lv_pmos 5 0.2 20
 }]
 set x_p2 [expr {$yb_p2 + 0.5}]
 set o_p2 [expr {$yb_p2 + 1.0}]
@@ -347,8 +354,8 @@ taps M2C_2 20 0.13 {xc x} [dict create xc $xc_p2 x $x_p2]
 taps M2RC 2 0.13 {cr vl} [dict create cr $cr_p2 vl $vl_p2]
 taps M3L 16 0.3 {vdd o} [dict create vdd $vdd_p2 o $o_p2]
 taps M2B 8 0.3 {s2 x} [dict create s2 $s2_p2 x $x_p2]
-taps M4 24 0.13 {y4s y} [dict create y4s $y4s_p2 y $y_p2]
-taps M4S 48 0.2 {vdd y4s} [dict create vdd $vdd_p2 y4s $y4s_p2]
+taps M4C 24 0.13 {y4s y} [dict create y4s $y4s_p2 y $y_p2]
+taps M4S 20 0.2 {vdd y4s} [dict create vdd $vdd_p2 y4s $y4s_p2]
 
 hwire metal2 $x_p2 {*}[list [lindex [span M2C_1 20 0.13 1 1] 0] [lindex [span M2B 8 0.3 7 7] 1]]
 hwire metal2 $o_p2 {*}[span M3L 16 0.3 1 15]
@@ -356,26 +363,31 @@ hwire metal2 $xc_p2 {*}[list [lindex [span M2C_1 20 0.13 0 0] 0] [lindex [span M
 hwire metal2 $cr_p2 {*}[span M2RC 2 0.13 0 2]
 hwire metal2 $vl_p2 {*}[list [expr {[stripe $centre(M2RC) 2 0.13 1] - 0.4}] [expr {[stripe $centre(M2RC) 2 0.13 1] + 0.4}]]
 hwire metal2 $vdd_p2 {*}[span M3L 16 0.3 0 16]
-hwire metal2 $vdd_p2 {*}[span M4S 48 0.2 0 48]
+hwire metal2 $vdd_p2 {*}[span M4S 20 0.2 0 20]
 hwire metal2 $s2_p2 {*}[span M2B 8 0.3 0 8]
-hwire metal2 $y4s_p2 {*}[list [lindex [span M4 24 0.13 0 0] 0] [lindex [span M4S 48 0.2 47 47] 1]]
-hwire metal2 $y_p2 {*}[span M4 24 0.13 1 23]
+hwire metal2 $y4s_p2 {*}[list [lindex [span M4C 24 0.13 0 0] 0] [lindex [span M4S 20 0.2 19 19] 1]]
+hwire metal2 $y_p2 {*}[span M4C 24 0.13 1 23]
 
 set pad_p2 [expr {$yb_p2 - 0.22}]
 gate_strip [lindex [strip_ends M2C_1 20 0.13] 0] [lindex [strip_ends M2C_2 20 0.13] 1] $pad_p2 -1
-foreach {name nf l} {M3L 16 0.3 M2B 8 0.3 M4 24 0.13 M4S 48 0.2} {
+foreach {name nf l} {M3L 16 0.3 M2B 8 0.3 M4C 24 0.13} {
     set ends [strip_ends $name $nf $l]
     gate_strip [lindex $ends 0] [lindex $ends 1] $pad_p2 -1
 }
+# M4S's strip runs on past the device as a plain wire, out to the vl climbs of M2NC and MBT
+gate_strip [lindex [strip_ends M4S 20 0.2] 0] 77.5 $pad_p2 -1
 
 # P1: M2A with M2R as its two middle fingers (drain stripe 51), so the reference matches the
 # load at its centre; then the servo pmos, MQ and MR one pair about their shared source; every
 # source goes straight up to the vdd tap above the row
 
-set end_p1 [row 1.5 $yb_p1 0.35 -1 {
+row 1.5 $yb_p1 0.35 -1 {
     M2A_M2R sg13_lv_pmos 5 0.2 102
     M2D sg13_lv_pmos 3 0.7 1
-    MDP sg13_lv_pmos 4 0.13 3
+    MDP sg13_lv_pmos 5 0.2 2
+}
+# the level shift and the servo pmos
+set end_p1 [row 65.22 $yb_p1 0.35 -1 {
     MLS sg13_lv_pmos 3.5 0.2 2
     MLC sg13_lv_pmos 3.5 0.13 2
     MPS_MPM sg13_lv_pmos 2 1 5
@@ -398,7 +410,7 @@ hwire metal2 $cr_p1 [expr {[stripe $centre(M2RC) 2 0.13 0] - 0.2}] [lindex [span
 set misc_p1 {
     M2A_M2R 102 0.2 {} 5
     M2D 1 0.7 {vdd vc} 3
-    MDP 3 0.13 {vdd xr} 4
+    MDP 2 0.2 {vdd xr} 5
     MLS 2 0.2 {vdd ac} 3.5
     MLC 2 0.13 {ac a} 3.5
     MPS_MPM 5 1 {vdd sense vdd sense vdd e} 2
@@ -433,34 +445,46 @@ foreach {name nf l nets w} $misc_p1 {
     }
 }
 
-# resistor band between N2 and P2, in the substrate: RS, RLS and RSL in the lower line, RPG and
-# the two weak paths MW and MW2 in the upper one
+# resistor band between N2 and P2, in the substrate: RS, RLS and RSL in the lower line, RPG in
+# the upper one
 set band1 15.3
 set band2 16.3
 resistor RS 12.23 $band1 0.5 20
 resistor RLS 42.73 $band1 0.5 38
 resistor RSL 70.73 $band1 0.5 15
 resistor RPG 12.23 $band2 0.5 20
-set centre(MW) 53.67
-set centre(MW2) 74.97
-device MW sg13_lv_nmos $centre(MW) $band2 {w 0.15 l 20 nf 1} 1 0
-device MW2 sg13_lv_nmos $centre(MW2) $band2 {w 0.15 l 20 nf 1} 1 0
 
-# RS2, R4 and RF4 stand in N2 under M2B and M4
+# RS2, R4 and RF4 stand in N2 under M2B and M4C; R4's heads sit 2.08 um off its centre
 set r_y 11.8
 set x_rs2 39.6
 set x_r4 42.5
 set x_rf4 45.0
+set r4_head 2.08
 resistor RS2 $x_rs2 $r_y 2 2 0
-resistor R4 $x_r4 $r_y 1 1.4 0
+resistor R4 $x_r4 $r_y 1 3.6 0
 resistor RF4 $x_rf4 $r_y 0.5 2 0
+
+# M4 beside RF4, under M4C; MDN is the sixth finger of its diffusion, since the two are a 1:5
+# mirror; vss, xr and y each on a metal2 track of its own
+set xr_n2 [expr {$r_y - 1.28}]
+set y_n2 [expr {$yb_n2 + 2.9}]
+row 49.5 $yb_n2 0.4 1 {
+    M4_MDN sg13_lv_nmos 5 0.13 6
+}
+taps M4_MDN 6 0.13 {y vss y vss y vss xr} [dict create y $y_n2 vss $vss_n2 xr $xr_n2]
+set ends [strip_ends M4_MDN 6 0.13]
+set x_mdn [stripe $centre(M4_MDN) 6 0.13 6]
+gate_strip [lindex $ends 0] [expr {[finger $centre(M4_MDN) 6 0.13 4] + 0.15}] [expr {$yb_n2 + 5.22}] 1
+gate_strip [expr {[finger $centre(M4_MDN) 6 0.13 5] - 0.15}] [expr {$x_mdn + 0.13}] [expr {$yb_n2 + 5.22}] 1
+vwire metal1 $x_mdn [expr {$yb_n2 + 4.8}] [expr {$yb_n2 + 5.3}]
 
 # wells
 set well_top 30.6
 rect nwell 1.0 17.1 86.25 $well_top
 
 # capacitors: the pmos ones in tiers over the well, each tier's stripes on a vdd tap, the
-# nmos ones in the substrate on the right, their stripes on a ptap strip and the ring
+# nmos ones in the substrate on the right, their stripes on a ptap strip and the ring, and CXR
+# in the substrate above the well, its stripes up to the ring
 
 set t1 30.8
 device CT2 sg13_lv_pmos 16.84 [expr {$t1 + 7.5}] {w 15 l 30 nf 1} 1 0
@@ -471,11 +495,10 @@ set mid_tap 63.5
 set t3 64.9
 device CC sg13_lv_pmos 27.6 [expr {$t3 + 8.0}] {w 16 l 10 nf 5} 1 0
 set t4 82.0
-device CXR sg13_lv_pmos 12.03 [expr {$t4 + 2.5}] {w 5 l 10 nf 2} 0 1
-set top_tap 87.55
+device CXR sg13_lv_nmos 12.03 [expr {$t4 + 2.5}] {w 5 l 10 nf 2} 0 1
 ntap 1.3 $mid_tap 53.7 [expr {$mid_tap + 0.8}]
-ntap 1.3 $top_tap 22.7 [expr {$top_tap + 0.8}]
-rect nwell 1.0 $well_top 54.0 [expr {$top_tap + 1.05}]
+# the well ends halfway between CC's diffusion and CXR's
+rect nwell 1.0 $well_top 54.0 [expr {$t4 - 0.55}]
 
 foreach x {1.65 32.03} { vwire metal1 $x [expr {$vdd_rail + 0.6}] [expr {$t1 + 0.1}] }
 foreach x {32.73 43.11 53.49} { vwire metal1 $x [expr {$vdd_rail + 0.6}] [expr {$t1 + 0.1}] }
@@ -484,7 +507,7 @@ for {set i 0} {$i <= 5} {incr i} {
     vwire metal1 $x [expr {$t2 + 15.9}] [expr {$mid_tap + 0.2}]
     vwire metal1 $x [expr {$mid_tap + 0.6}] [expr {$t3 + 0.1}]
 }
-foreach x {1.65 12.03 22.41} { vwire metal1 $x [expr {$t4 + 4.9}] [expr {$top_tap + 0.2}] }
+foreach x {1.65 12.03 22.41} { vwire metal1 $x [expr {$t4 + 4.9}] 89.1 }
 
 set pad_ct2 [expr {$t1 + 15.22}]
 set pad_cbp [expr {$t1 + 13.22}]
@@ -576,7 +599,7 @@ set on_n2 [expr {$yb_n2 + 5.27}]
 set on_p2 [expr {$pad_p2 - 0.05}]
 set on_p1 [expr {$pad_p1 - 0.05}]
 
-# vl: M4S's strip, M2NC's drain, MLS and MBT up from M4S's strip, CL's strip from M2A's
+# vl: M4S's strip, M2NC's drain, MDP, MLS and MBT up from M4S's strip, CL's strip from M2A's
 set x 59.5
 riser $x $on_p2 $on_p1
 onstrip $x $on_p2
@@ -585,8 +608,9 @@ set x 76.2
 link [stripe $centre(M2NC) 1 0.13 1] $x [expr {$yb_n2 + 3.0}]
 riser $x [expr {$yb_n2 + 3.0}] $on_p2
 onstrip $x $on_p2
-foreach name {MLS MBT} {
-    set x $centre($name)
+# MDP's climb stands 0.13 um right of its centre, clear of the climb of e
+foreach {name dx} {MDP 0.13 MLS 0 MBT 0} {
+    set x [expr {$centre($name) + $dx}]
     riser $x $on_p2 $on_p1
     onstrip $x $on_p2
     onstrip $x $on_p1
@@ -596,8 +620,8 @@ riser $x $on_p1 [expr {$pad_cl - 0.05}]
 onstrip $x $on_p1
 onstrip $x [expr {$pad_cl - 0.05}]
 
-# vc: M2C's strip, M2D's diode, M2DN's drain, MLC's gate and CC's strip, on a metal4 run
-# over P1
+# vc: M2C's and M4C's strips, M2D's diode, M2DN's drain, MLC's gate and CC's strip, on a
+# metal4 run over P1
 set vc_run [expr {$yb_p1 + 3.4}]
 set x_vc 11.0
 riser $x_vc $on_p2 [expr {$pad_cc + 0.05}]
@@ -605,7 +629,7 @@ onstrip $x_vc $on_p2
 onstrip $x_vc [expr {$pad_cc + 0.05}]
 cut via3 $x_vc $vc_run
 set x_m2d [stripe $centre(M2D) 1 0.7 1]
-set x_m2dn [stripe $centre(M2DN_MDN) 2 1 0]
+set x_m2dn [stripe $centre(M2DN) 1 1 0]
 set x_mlc [expr {$centre(MLC) - 0.3}]
 avenue $vc_run $x_vc $x_mlc
 riser $x_m2dn [expr {$yb_n2 + 3.0}] $vc_run
@@ -617,6 +641,10 @@ cut via3 $x_m2d $vc_run
 riser $x_mlc $on_p1 $vc_run
 onstrip $x_mlc $on_p1
 cut via3 $x_mlc $vc_run
+set x 49.0
+riser $x $on_p2 $vc_run
+onstrip $x $on_p2
+cut via3 $x $vc_run
 gate_strip [expr {$centre(M2D) - 0.5}] [expr {$x_m2d + 0.13}] $pad_p1 -1
 vwire metal1 $x_m2d $pad_p1 [expr {$yb_p1 + 0.2}]
 
@@ -634,9 +662,7 @@ set fb_av 28.8
 set o_av 27.6
 set vbs_av 8.0
 
-# diodes: MDP, MPS and MNQ tie their drains to their gate strips
-foreach i {1 3} { vwire metal1 [stripe $centre(MDP) 3 0.13 $i] $pad_p1 [expr {$yb_p1 + 0.2}] }
-gate_strip [lindex [strip_ends MDP 3 0.13] 0] [expr {[stripe $centre(MDP) 3 0.13 3] + 0.13}] $pad_p1 -1
+# diodes: MPS and MNQ tie their drains to their gate strips
 foreach i {1 3} { vwire metal1 [stripe $centre(MPS_MPM) 5 1 $i] $pad_p1 [expr {$yb_p1 + 0.2}] }
 set x [stripe $centre(MNQ_MNM) 2 2 0]
 vwire metal1 $x [expr {$yb_n2 + 1.8}] $pad(MNQ_MNM)
@@ -659,45 +685,36 @@ hwire metal1 $e2_p1 [stripe $centre(MQ_MR) 2 1 2] [stripe $centre(MHP2) 1 0.13 0
 set e2_n2 [expr {$yb_n2 + 0.25}]
 hwire metal1 $e2_n2 [stripe $centre(MNQ_MNM) 2 2 2] [stripe $centre(MHN2) 1 0.13 0]
 
-# vss: the N2 tracks reach R4 and drop to the rail; R4 and RSL onto them
-run2 $vss_n2 [lindex [span MXD 4 0.13 4 4] 1] 42.5
+# vss: the N2 tracks join across R4 and M4 and drop to the rail; R4 and RSL onto them
+run2 $vss_n2 [lindex [span MXD 4 0.13 4 4] 1] [stripe $centre(M2DN) 1 1 1]
 foreach x {29.0 41.5 57.5 66.0 77.0} {
     riser $x 1.35 $vss_n2
     stack $x 1.35
     cut via2 $x $vss_n2
 }
-set x 42.5
-head $x [expr {$r_y - 0.98}] y
-cut via1 $x [expr {$r_y - 0.98}]
-climb2 $x $vss_n2 [expr {$r_y - 0.98}]
+set x $x_r4
+head $x [expr {$r_y - $r4_head}] y
+cut via1 $x [expr {$r_y - $r4_head}]
+climb2 $x $vss_n2 [expr {$r_y - $r4_head}]
 set x [expr {70.73 + 7.78}]
 head $x $band1
 cut via1 $x $band1
 climb2 $x $vss_n2 $band1
 
 # vdd: P2's vdd track up to the tap over P1; the capacitor taps joined on metal2 at the left
-foreach x {30.0 33.0 57.0 70.5 80.0} {
+foreach x {30.0 33.0 57.0 64.5} {
     riser $x $vdd_p2 [expr {$vdd_rail + 0.4}]
     cut via2 $x $vdd_p2
     stack $x [expr {$vdd_rail + 0.4}]
 }
-climb2 1.65 [expr {$vdd_rail + 0.4}] [expr {$top_tap + 0.4}]
-foreach y [list [expr {$vdd_rail + 0.4}] [expr {$mid_tap + 0.4}] [expr {$top_tap + 0.4}]] { cut via1 1.65 $y }
+climb2 1.65 [expr {$vdd_rail + 0.4}] [expr {$mid_tap + 0.4}]
+foreach y [list [expr {$vdd_rail + 0.4}] [expr {$mid_tap + 0.4}]] { cut via1 1.65 $y }
 
 # MR1's gate at vdd, from the track over M3L
 set x $centre(MR1)
 riser $x [expr {$pad_mr1 + 0.05}] $vdd_p2
 onstrip $x [expr {$pad_mr1 + 0.05}]
 cut via2 $x $vdd_p2
-
-# MW and MW2 gates at vdd: a strip over each gate contact row, fed from P2's vdd track
-foreach {name x} {MW 57.0 MW2 70.5} {
-    set gy [expr {$band2 + 0.3}]
-    hwire metal1 $gy [expr {$centre($name) - 9.5}] [expr {$centre($name) + 9.5}] 0.3
-    riser $x $gy $vdd_p2
-    onstrip $x $gy
-    cut via2 $x $vdd_p2
-}
 
 # RS2 from vdd (through M2A's source stripe 64) to M2B's sources
 set x [stripe $centre(M2A_M2R) 102 0.2 64]
@@ -711,38 +728,36 @@ head $x [expr {$r_y + 1.28}] y
 onstrip $x [expr {$r_y + 1.28}]
 cut via2 $x $s2_p2
 
-# y: M4's drains, R4, and the plate of C4
+# y: M4's and M4C's drains, R4, and the plate of C4
 set x 43.9
-head $x_r4 [expr {$r_y + 0.98}] y
-link $x_r4 $x [expr {$r_y + 0.98}]
-riser $x [expr {$r_y + 0.98}] $y_p2
+head $x_r4 [expr {$r_y + $r4_head}] y
+link $x_r4 $x [expr {$r_y + $r4_head}]
+run2 $y_n2 $x [stripe $centre(M4_MDN) 6 0.13 4]
+cut via2 $x $y_n2
+riser $x $y_n2 $y_p2
 cut via2 $x $y_p2
 set x_y 47.0
 riser $x_y $y_p2 53.0
 cut via2 $x_y $y_p2
 
-# g4: M4's gate strip, RF4, and the bottom plate of CC4
-set x $x_rf4
-riser $x [expr {$r_y + 1.28}] $on_p2
-head $x [expr {$r_y + 1.28}] y
-onstrip $x [expr {$r_y + 1.28}]
-onstrip $x $on_p2
+# g4: RF4 on metal1 to M4's gate strip, and up to the bottom plate of CC4
+head $x_rf4 [expr {$r_y + 1.28}] y
+vwire metal1 $x_rf4 [expr {$r_y + 1.28}] $on_n2
+hwire metal1 $on_n2 [expr {$x_rf4 - 0.13}] [lindex [strip_ends M4_MDN 6 0.13] 0] 0.3
 set x 51.0
-riser $x $on_p2 33.0
-onstrip $x $on_p2
+riser $x $on_n2 33.0
+onstrip $x $on_n2
 
-# xr: RF4 to MDN on metal2 in N2, up to MDP, and on to CXR's strip
-set xr_n2 [expr {$r_y - 1.28}]
+# xr: RF4 to MDN on metal2 in N2, up to MDP in the gap after M2DN, and on to CXR's strip
 head $x_rf4 $xr_n2 y
 cut via1 $x_rf4 $xr_n2
-set x_mdn [stripe $centre(M2DN_MDN) 2 1 2]
-cut via1 $x_mdn $xr_n2
-run2 $xr_n2 $x_rf4 $x_mdn
-riser $x_mdn [expr {$yb_n2 + 4.2}] [expr {$yb_p1 + 2.6}]
-onstrip $x_mdn [expr {$yb_n2 + 4.2}]
-cut via1 [stripe $centre(MDP) 3 0.13 1] [expr {$yb_p1 + 2.6}]
-cut via2 $x_mdn [expr {$yb_p1 + 2.6}]
-run2 [expr {$yb_p1 + 2.6}] $x_mdn [stripe $centre(MDP) 3 0.13 1]
+set x_xr 58.2
+run2 $xr_n2 $x_rf4 $x_xr
+cut via2 $x_xr $xr_n2
+riser $x_xr $xr_n2 [expr {$yb_p1 + 2.6}]
+cut via1 [stripe $centre(MDP) 2 0.2 1] [expr {$yb_p1 + 2.6}]
+cut via2 $x_xr [expr {$yb_p1 + 2.6}]
+run2 [expr {$yb_p1 + 2.6}] $x_xr [stripe $centre(MDP) 2 0.2 1]
 set x [expr {$x_rf4 + 0.5}]
 riser $x $xr_n2 [expr {$pad_cxr - 0.05}]
 cut via2 $x $xr_n2
@@ -790,8 +805,8 @@ riser $x_m2dn [expr {$yb_n2 + 3.0}] $vc_run
 onstrip $x_m2dn [expr {$yb_n2 + 3.0}]
 cut via3 $x_m2dn $vc_run
 
-# e: MNRC's drain drops to a metal2 run under N2, climbs past MW's end to the run over P1,
-# where MPM and MHP join; MHN joins MHP on its own climb
+# e: MNRC's drain drops to a metal2 run under N2 and climbs to the run over P1, where MPM and
+# MHP join; MHN joins MHP on its own climb
 set x [stripe $centre(MNRC) 1 0.13 0]
 set e_low [expr {$yb_n2 - 0.05}]
 vwire metal1 $x [expr {$e_low - 0.2}] [expr {$yb_n2 + 0.2}]
@@ -801,9 +816,6 @@ run2 $e_low $x $x_e
 cut via2 $x_e $e_low
 riser $x_e $e_low $e_av
 cut via3 $x_e $e_av
-set mw_y [expr {$band2 - 0.05}]
-rect metal1 [expr {$centre(MW) + 10.1}] [expr {$mw_y - 0.35}] [expr {$centre(MW) + 10.53}] [expr {$mw_y + 0.12}]
-link [expr {$centre(MW) + 10.28}] $x_e $mw_y
 set x [stripe $centre(MPS_MPM) 5 1 5]
 riser $x [expr {$e_av - 0.2}] $e_av
 onstrip $x [expr {$e_av - 0.2}]
@@ -817,7 +829,7 @@ link $x $x_eh $e_av
 cut via3 $x_eh $e_av
 avenue $e_av $x_e $x_eh
 
-# t: MLT's gate, MW's other end, MHN and MHP, and on up to CT's strip
+# t: MLT's gate, MHN and MHP, and on up to CT's strip
 set x_th [stripe $centre(MHN) 1 0.13 1]
 riser $x_th [expr {$yb_n2 + 0.75}] [expr {$pad_ct - 0.05}]
 cut via1 $x_th [expr {$yb_n2 + 0.75}]
@@ -830,16 +842,9 @@ set x [expr {$centre(MLT) - 0.9}]
 riser $x [expr {$pad(MLT) + 0.05}] $t_av
 onstrip $x [expr {$pad(MLT) + 0.05}]
 cut via3 $x $t_av
-set x [expr {$centre(MW) - 10.28}]
-set x_tw [expr {$x - 0.3}]
-riser $x_tw $t_av $mw_y
-rect metal1 [expr {$x - 0.39}] [expr {$mw_y - 0.35}] [expr {$x + 0.19}] [expr {$mw_y + 0.12}]
-link $x $x_tw $mw_y
-cut via3 $x_tw $t_av
-set x $x_tw
 avenue $t_av $x $x_th
 
-# e2: one climb between the joins in N2 and P1, and across to MW2's far end
+# e2: one climb between the joins in N2 and P1
 set x_e2 [expr {[stripe $centre(MNQ_MNM) 2 2 2] + 0.16}]
 riser $x_e2 $e2_n2 $e2_p1
 cut via1 $x_e2 $e2_n2
@@ -848,23 +853,13 @@ cut via2 $x_e2 $e2_n2
 cut via1 $x_e2 $e2_p1
 rect metal2 [expr {$x_e2 - 0.3}] [expr {$e2_p1 - 0.13}] [expr {$x_e2 + 0.3}] [expr {$e2_p1 + 0.13}]
 cut via2 $x_e2 $e2_p1
-set x [expr {$centre(MW2) + 10.28}]
-rect metal1 [expr {$x - 0.18}] [expr {$mw_y - 0.35}] [expr {$x + 0.4}] [expr {$mw_y + 0.12}]
-link $x $x_e2 $mw_y
 
-# t2: MHN2 and MHP2 on one climb, the run to MW2's near end, M2B's gate and CT2's strip
+# t2: MHN2 and MHP2 on one climb, the run to M2B's gate and CT2's strip
 set x_t2 [expr {[stripe $centre(MHN2) 1 0.13 1] - 0.08}]
 riser $x_t2 [expr {$yb_n2 + 0.65}] [expr {$yb_p1 + 0.7}]
 link [stripe $centre(MHN2) 1 0.13 1] $x_t2 [expr {$yb_n2 + 0.65}]
 link [stripe $centre(MHP2) 1 0.13 1] $x_t2 [expr {$yb_p1 + 0.7}]
 cut via3 $x_t2 $t2_av
-set x [expr {$centre(MW2) - 10.28}]
-riser $x $t2_av $mw_y
-rect metal1 [expr {$x - 0.24}] [expr {$mw_y - 0.35}] [expr {$x + 0.19}] [expr {$mw_y + 0.12}]
-cut via1 $x $mw_y
-rect metal2 [expr {$x - 0.13}] [expr {$mw_y - 0.28}] [expr {$x + 0.13}] [expr {$mw_y + 0.28}]
-cut via2 $x $mw_y
-cut via3 $x $t2_av
 set x 41.3
 riser $x $t2_av $on_p2
 onstrip $x $on_p2
@@ -941,9 +936,10 @@ set c1_land 12.3
 cut via3 $x_fb $c1_land
 avenue $c1_land 10.6 $x_fb
 
-# pg: M1's gate strip, RPG's near end, up to the landing under CG1
+# pg: M1's gate strip and RPG's near end on one climb of their own, up past CG1 to the pin
 set x_pg 24.0
-riser $x_pg $on_n2 53.5
+set pg_top 85.0
+riser $x_pg $on_n2 $pg_top
 onstrip $x_pg $on_n2
 set x [expr {12.23 + 10.28}]
 head $x $band2
@@ -979,13 +975,13 @@ foreach {x y} [list $x_vbn $vbn_av $x_vbg $vbg_av $x_vbp $bias_av $x_hpin $bias_
 }
 avenue $bias_av $x_hpin $x_hold
 
-# vbn: RS's far end, the gates of M2DN, MDN and the MNR units, and up to CBN's strip
+# vbn: RS's far end, the gates of M2DN and the MNR units, and up to CBN's strip
 set x 1.95
 head $x $band1
 tower metal1 metal4 $x $band1
 vwire metal4 $x $vbn_av $band1 0.3
 set x_cbn 73.5
-foreach x [list 56.6 $x_cbn] {
+foreach x [list $centre(M2DN) $x_cbn] {
     riser $x [expr {$on_n2 - 0.1}] $vbn_av
     onstrip $x $on_n2
     cut via3 $x $vbn_av
@@ -1023,8 +1019,9 @@ avenue $sense_av $x $xw
 
 # mim capacitors over the mos capacitors and C1 over the anode end of N1 and N2; each top
 # plate (TopMetal1) leaves the plate to a landing beside it, each bottom plate (metal5) is
-# reached from below
-mim CG1 1.0 55.0 24
+# reached from below; CG1 is tied at the upper right corner of its plate instead and placed by
+# that corner, so that its side can change without moving the ties
+mim_from_corner CG1 26.2 80.2 24
 mim C4 27.0 54.5 26
 mim CLS 55.3 57.6 30
 mim CC4 38.5 31.5 14
@@ -1035,13 +1032,13 @@ proc landing {x y} {
     tower metal5 metal6 $x $y
 }
 
-# CG1: pg on top, down to M1's gate; vss below, up to the ring
-landing $x_pg 53.5
-rect metal6 [expr {$x_pg - 0.82}] 52.68 [expr {$x_pg + 0.82}] 56.2
+# CG1: the pg pin runs down past the climb's landing onto the top plate; vss from the ring
+# beside it
+landing $x_pg $pg_top
 rect metal6 [expr {$x_pg - 0.82}] 79.0 [expr {$x_pg + 0.82}] $yh
-rect metal5 9.5 79.0 10.5 [expr {$yh - 0.2}]
-rect metal1 9.6 [expr {$yh - 0.75}] 10.4 [expr {$yh - 0.15}]
-tower metal1 metal5 10.0 [expr {$yh - 0.4}]
+rect metal5 25.1 79.0 26.1 [expr {$yh - 0.2}]
+rect metal1 25.2 [expr {$yh - 0.75}] 26.0 [expr {$yh - 0.15}]
+tower metal1 metal5 25.6 [expr {$yh - 0.4}]
 
 # C4: y on top from M4's drains, p below and out to the top edge beside pg
 landing $x_y 53.0
@@ -1087,7 +1084,7 @@ set ext [list 1.62 [expr {$band1 - 0.43}] 22.84 [expr {$band2 + 0.43}] \
              22.84 [expr {$band1 - 0.43}] 62.62 [expr {$band1 + 0.43}] \
              62.62 [expr {$band1 - 0.43}] 78.84 [expr {$band1 + 0.43}] \
              [expr {$x_rs2 - 1.18}] [expr {$r_y - 1.61}] [expr {$x_rs2 + 1.18}] [expr {$r_y + 1.61}] \
-             [expr {$x_r4 - 0.68}] [expr {$r_y - 1.31}] [expr {$x_r4 + 0.68}] [expr {$r_y + 1.31}] \
+             [expr {$x_r4 - 0.68}] [expr {$r_y - $r4_head - 0.33}] [expr {$x_r4 + 0.68}] [expr {$r_y + $r4_head + 0.33}] \
              [expr {$x_rf4 - 0.43}] [expr {$r_y - 1.61}] [expr {$x_rf4 + 0.43}] [expr {$r_y + 1.61}]]
 property MASKHINTS_EXTBLOCK $ext
 
