@@ -1033,9 +1033,11 @@ proc landing {x y} {
 }
 
 # CG1: the pg pin runs down past the climb's landing onto the top plate; vss from the ring
-# beside it
+# beside it. The pin's TopMetal1 runs 2.8 um down from the plate's corner, which covers the top
+# metal of a small CG1 to its lower edge and lies inside that of a large one, because a partial
+# overlap leaves a jog that breaks the TopMetal1 width
 landing $x_pg $pg_top
-rect metal6 [expr {$x_pg - 0.82}] 79.0 [expr {$x_pg + 0.82}] $yh
+rect metal6 [expr {$x_pg - 0.82}] 77.4 [expr {$x_pg + 0.82}] $yh
 rect metal5 25.1 79.0 26.1 [expr {$yh - 0.2}]
 rect metal1 25.2 [expr {$yh - 0.75}] 26.0 [expr {$yh - 0.15}]
 tower metal1 metal5 25.6 [expr {$yh - 0.4}]
