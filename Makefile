@@ -10,6 +10,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAF_DRAWN := $(filter $(LEAVES),$(DRAWN))
 BENCH ?= channel
 CORNER ?= tt
+SAMPLES ?= 0
 
 .PHONY: all netlists layout wire-loads wire-loads-check layout-plot sim signoff measure test stress crossings sweep plots clean
 
@@ -55,15 +56,25 @@ wire-loads-check: build/wire_loads.spice
 	@diff -u netlist/spad_channel.spice build/wire_loads.spice || \
 	  { echo "netlist/spad_channel.spice is not that of the drawn top: run make wire-loads"; exit 1; }
 
+# the nominal channel by default; SAMPLES=30 adds the mismatch samples of the bench's rows
 sim: netlists layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # every configuration in signoff/ (corners.toml and the locked limits are included by them);
-# each runs whole, and the target fails if any verdict is FAIL or ERROR
+# each runs whole and all of them at once, so that the leaves' single-threaded DRC and the
+# channel's simulations share the cores; each log is printed when all are done, and the target
+# fails if any verdict is FAIL or ERROR
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists layout wire-loads-check
+	@mkdir -p build/logs
+	@for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.status ) & \
+	done; wait
 	@status=0; for c in $(CONFIGS); do \
-	  echo "signoff run $$c"; signoff run $$c || status=1; \
+	  n=$$(basename $$c .toml); \
+	  echo "signoff run $$c"; cat build/logs/$$n.log; \
+	  test "$$(cat build/logs/$$n.status)" = 0 || status=1; \
 	done; exit $$status
 
 # start-up with the comparator offset forced to -3 and +3 sigma and both servo integrators

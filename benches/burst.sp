@@ -20,7 +20,7 @@ iburst 0 an pwl(0 0 30n 0 30.5n 10m 33.5n 10m 34.5n 0 80n 0 80.5n 10m 83.5n 10m 
 .save v(out) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth)
 
 .control
-tran 10p 1030n 0 100p
+tran 10p 1030n 0 200p
 
 * window 0 is the idle before the burst, window k + 1 holds event k
 let train_wave = v(out)
