@@ -45,5 +45,28 @@ let timeout_ns = window_timeout*1e9
 echo "freeze_rise_ps = $&freeze_rise_ps"
 echo "window_ns = $&window_ns"
 echo "timeout_ns = $&timeout_ns"
+
+* 10 % to 90 % times of freeze: its rise after hold, its fall at the end of the stretch and its
+* fall at the timeout; a failed meas keeps the old value, so the starting ones are absurd
+let edge_low = window_level*0.2
+let edge_high = window_level*1.8
+let rise_start = 1
+let rise_end = 0
+let fall_start = 1
+let fall_end = 0
+let release_start = 1
+let release_end = 0
+meas tran rise_start when window_wave=$&edge_low rise=1
+meas tran rise_end when window_wave=$&edge_high rise=1
+meas tran fall_start when window_wave=$&edge_high fall=1
+meas tran fall_end when window_wave=$&edge_low fall=1
+meas tran release_start when window_wave=$&edge_high fall=2
+meas tran release_end when window_wave=$&edge_low fall=2
+let freeze_rise_time_ps = (rise_end - rise_start)*1e12
+let freeze_fall_time_ps = (fall_end - fall_start)*1e12
+let release_fall_time_ps = (release_end - release_start)*1e12
+echo "freeze_rise_time_ps = $&freeze_rise_time_ps"
+echo "freeze_fall_time_ps = $&freeze_fall_time_ps"
+echo "release_fall_time_ps = $&release_fall_time_ps"
 .endc
 .end

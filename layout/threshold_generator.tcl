@@ -270,9 +270,10 @@ foreach d [list $d4a $d4b] {
 set xsel 47.255
 hwire metal3 $track3 [expr {$d4a - 0.23}] [expr {$xsel + 0.13}]
 
-# hold switch, stretcher, nor, timeout: one row of columns at the height of row b, right of
-# the tree; each column has its pmos gate contact below the pmos and its nmos gate contact above
-# the nmos, so a metal1 strap joins them where they share a gate
+# logic row: the timeout, the freeze gate and its driver, the hold switch and the stretch trip,
+# one row of columns at the height of row b, right of the tree; each column has its pmos gate
+# contact below the pmos and its nmos gate contact above the nmos, so a metal1 strap joins them
+# where they share a gate
 
 set yl_n $yn_b
 set yl_p $yp_b
@@ -281,25 +282,38 @@ set nl [expr {$yl_n + 0.47}]
 set ym [expr {$yl_n + 0.8}]
 set vdd_l [expr {$yl_p + 2.85}]
 set vss_l [expr {$yl_n - 2.5}]
-set lx1 34.7
+set lx1 29.8
 set lx2 55.6
 
-rect nwell $lx1 [expr {$pl - 0.15}] $lx2 [expr {$yl_p + 3.45}]
-hwire metal1 $vdd_l $lx1 $lx2 0.4
+# row c's vdd rail runs at the height of this row's vss rail as far as x 32.9, so the vss rail
+# starts at x 33.3 and the two columns above row c reach it through a strip 0.6 um higher
+set vss_x1 33.3
+set vss_strip [expr {$vss_l + 0.6}]
+
+# the nwell joins row b's, and the vdd rail joins row b's rail
+rect nwell 29.2 [expr {$pl - 0.15}] $lx2 [expr {$yl_p + 3.45}]
+hwire metal1 $vdd_l 28.9 $lx2 0.4
 rect nsd [expr {$lx1 + 0.4}] [expr {$vdd_l - 0.25}] [expr {$lx2 - 0.4}] [expr {$vdd_l + 0.25}]
 rect nsc [expr {$lx1 + 0.5}] [expr {$vdd_l - 0.15}] [expr {$lx2 - 0.5}] [expr {$vdd_l + 0.15}]
-hwire metal1 $vss_l $lx1 $lx2 0.4
-rect psd [expr {$lx1 + 0.2}] [expr {$vss_l - 0.25}] [expr {$lx2 - 0.2}] [expr {$vss_l + 0.25}]
-rect psc [expr {$lx1 + 0.3}] [expr {$vss_l - 0.15}] [expr {$lx2 - 0.3}] [expr {$vss_l + 0.15}]
+hwire metal1 $vss_l $vss_x1 $lx2 0.4
+rect psd [expr {$vss_x1 + 0.5}] [expr {$vss_l - 0.25}] [expr {$lx2 - 0.2}] [expr {$vss_l + 0.25}]
+rect psc [expr {$vss_x1 + 0.6}] [expr {$vss_l - 0.15}] [expr {$lx2 - 0.3}] [expr {$vss_l + 0.15}]
+hwire metal1 $vss_strip 30.6 [expr {$vss_x1 + 0.2}] 0.2
+rect metal1 $vss_x1 $vss_l [expr {$vss_x1 + 0.2}] [expr {$vss_strip + 0.1}]
 
 # metal3 tracks over the row, one for each net that crosses columns
+set t_ramp [expr {$yl_n + 1.2}]
 set t_freeze [expr {$yl_n + 1.7}]
 set t_freeze_n [expr {$yl_n + 2.2}]
 set t_stuck [expr {$yl_n + 2.7}]
 set t_stuck_n [expr {$yl_n + 3.2}]
 set t_hold [expr {$yl_n + 3.7}]
-set t_stretch_n [expr {$yl_n + 4.2}]
+set t_stretch [expr {$yl_n + 4.2}]
 set t_held [expr {$yl_n + 4.7}]
+set t_ok [expr {$yl_n + 5.2}]
+
+# pull, the foot of the freeze gate, runs on metal1 under the nmos of its columns
+set pull_y [expr {$vss_l + 0.52}]
 
 # a metal2 riser from y1 to a track, with its vias
 proc riser {x y1 track} {
@@ -321,6 +335,14 @@ proc shared_gate {x track} {
     riser [expr {$x + 1.0}] $ym $track
 }
 
+# the gate of an nmos alone in its column, to a riser at x + 1
+proc nmos_gate {x track} {
+    global nl
+    hwire metal1 $nl $x [expr {$x + 1.13}] 0.16
+    rect metal1 [expr {$x + 0.87}] [expr {$nl - 0.42}] [expr {$x + 1.13}] [expr {$nl + 0.2}]
+    riser [expr {$x + 1.0}] $nl $track
+}
+
 # supply connections from a stripe to a rail on metal2
 proc to_rail {x y rail} {
     via via1 $x $y
@@ -332,8 +354,54 @@ proc to_rail {x y rail} {
     }
 }
 
-# column 0, x 36: M84 charges stuck_n while hold is low, M89 lets M85 discharge it
-set x 36.0
+# an nmos stripe carried down on metal1 to a line at y
+proc stripe_down {x y ytop} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] $ytop
+}
+
+# one-finger 0.13 um devices of width w in a column at x: the pmos with its gate contact on pl,
+# the nmos with its gate contact on nl; each returns the height of its stripes' middle
+proc pmos_at {name x w} {
+    global pl
+    device $name sg13_lv_pmos $x [expr {$pl + $w / 2.0 + 0.125}] -0.715 [expr {-$w / 2.0 - 0.275}] \
+        [list w $w l 0.13 nf 1 topc 0 botc 1]
+    return [expr {$pl + $w / 2.0 + 0.22}]
+}
+proc nmos_at {name x w} {
+    global nl
+    device $name sg13_lv_nmos $x [expr {$nl - $w / 2.0 - 0.125}] -0.405 [expr {-$w / 2.0 - 0.275}] \
+        [list w $w l 0.13 nf 1 topc 1 botc 0]
+    return [expr {$nl - $w / 2.0 - 0.22}]
+}
+
+# an inverter column: output on the left stripes to a track, supplies on the right
+proc inverter {x p n track} {
+    via via1 [expr {$x - 0.255}] $n
+    via via1 [expr {$x - 0.255}] $p
+    vwire metal2 [expr {$x - 0.255}] [expr {$n - 0.23}] [expr {$track + 0.23}]
+    via via2 [expr {$x - 0.255}] $track
+}
+
+# column 1, x 30.6: M97, M98 from stuck to ok, tripping low so that ok moves first
+set x 30.6
+set p [pmos_at M97 $x 0.5]
+set n [nmos_at M98 $x 1]
+shared_gate $x $t_stuck
+inverter $x $p $n $t_ok
+to_rail [expr {$x + 0.255}] $p $vdd_l
+stripe_down [expr {$x + 0.255}] $vss_strip $n
+
+# column 2, x 32.6: timeout inverter M87, M88 from stuck_n to stuck
+set x 32.6
+set p [pmos_at M87 $x 2]
+set n [nmos_at M88 $x 1]
+shared_gate $x $t_stuck_n
+inverter $x $p $n $t_stuck
+to_rail [expr {$x + 0.255}] $p $vdd_l
+stripe_down [expr {$x + 0.255}] $vss_strip $n
+
+# column 3, x 34.6: M84 charges stuck_n while hold is low, M89 lets M85 discharge it
+set x 34.6
 device M84 sg13_lv_pmos $x [expr {$pl + 0.375}] -0.715 -0.525 {w 0.5 l 0.13 nf 1 topc 0 botc 1}
 device M89 sg13_lv_nmos $x [expr {$nl - 0.235}] -0.435 -0.39 {w 0.15 l 0.13 nf 1 topc 1 botc 0}
 set p84 [expr {$pl + 0.47}]
@@ -347,56 +415,61 @@ to_rail [expr {$x + 0.285}] [expr {$n89 - 0.15}] $vss_l
 set timing_x [expr {$x - 0.285}]
 via via1 $timing_x [expr {$n89 - 0.15}]
 
-# column 1, x 38: timeout inverter M87, M88 from stuck_n to stuck
-set x 38.0
-device M87 sg13_lv_pmos $x [expr {$pl + 0.625}] -0.715 -0.775 {w 1 l 0.13 nf 1 topc 0 botc 1}
-device M88 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
-set p87 [expr {$pl + 0.72}]
-set n88 [expr {$nl - 0.47}]
-shared_gate $x $t_stuck_n
-via via1 [expr {$x - 0.255}] $n88
-via via1 [expr {$x - 0.255}] $p87
-vwire metal2 [expr {$x - 0.255}] [expr {$n88 - 0.23}] [expr {$t_stuck + 0.23}]
-via via2 [expr {$x - 0.255}] $t_stuck
-to_rail [expr {$x + 0.255}] $p87 $vdd_l
-to_rail [expr {$x + 0.255}] $n88 $vss_l
+# columns 4 to 6, x 36.6 to 40.6: the freeze gate, freeze_n = not ((hold or stretch) and ok),
+# with M80 and M81 on ok, M76 and M77 on hold and M82 and M83 on stretch. The pmos M76 and M82
+# are in series through a metal1 strap between their facing stripes, and the nmos sources meet
+# on the pull line
+set x 36.6
+set p [pmos_at M80 $x 1]
+set n [nmos_at M81 $x 2]
+shared_gate $x $t_ok
+riser [expr {$x - 0.255}] $p $t_freeze_n
+to_rail [expr {$x + 0.255}] $p $vdd_l
+to_rail [expr {$x - 0.255}] $n $vss_l
+stripe_down [expr {$x + 0.255}] $pull_y $n
 
-# columns 2 and 3, x 40 and 42: the nor; M76 and M82 in series from vdd to freeze, their
-# joint nor_mid a metal1 strap between the facing stripes
-set x 40.0
-device M76 sg13_lv_pmos $x [expr {$pl + 2.125}] -0.715 -2.275 {w 4 l 0.13 nf 1 topc 0 botc 1}
-device M83 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
-shared_gate $x $t_stuck
-to_rail [expr {$x - 0.255}] $yl_p $vdd_l
-to_rail [expr {$x - 0.255}] $yl_n $vss_l
-riser [expr {$x + 0.255}] $yl_n $t_freeze
-hwire metal1 $yl_p [expr {$x + 0.125}] [expr {$x + 2.0 - 0.125}] 0.3
+set x 38.6
+set p [pmos_at M76 $x 2]
+set n [nmos_at M77 $x 2]
+shared_gate $x $t_hold
+to_rail [expr {$x - 0.255}] $p $vdd_l
+stripe_down [expr {$x - 0.255}] $pull_y $n
+riser [expr {$x + 0.255}] $n $t_freeze_n
+set freeze_mid [expr {$pl + 0.75}]
+hwire metal1 $freeze_mid [expr {$x + 0.125}] [expr {$x + 2.0 - 0.125}] 0.3
 
-set x 42.0
-device M82 sg13_lv_pmos $x [expr {$pl + 2.125}] -0.715 -2.275 {w 4 l 0.13 nf 1 topc 0 botc 1}
-device M77 sg13_lv_nmos $x [expr {$nl - 0.625}] -0.405 -0.775 {w 1 l 0.13 nf 1 topc 1 botc 0}
-set n77 [expr {$nl - 0.72}]
-shared_gate $x $t_stretch_n
-to_rail [expr {$x - 0.255}] $n77 $vss_l
-via via1 [expr {$x + 0.255}] $n77
-via via1 [expr {$x + 0.255}] $yl_p
-vwire metal2 [expr {$x + 0.255}] [expr {$n77 - 0.23}] [expr {$yl_p + 0.23}]
-via via2 [expr {$x + 0.255}] $t_freeze
+set x 40.6
+set p [pmos_at M82 $x 4]
+set n [nmos_at M83 $x 1]
+shared_gate $x $t_stretch
+stripe_down [expr {$x - 0.255}] $pull_y $n
+via via1 [expr {$x + 0.255}] $n
+via via1 [expr {$x + 0.255}] [expr {$pl + 0.75}]
+vwire metal2 [expr {$x + 0.255}] [expr {$n - 0.23}] [expr {$t_freeze_n + 0.23}]
+via via2 [expr {$x + 0.255}] $t_freeze_n
 
-# column 4, x 44: M78, M79 from freeze to freeze_n
-set x 44.0
-device M78 sg13_lv_pmos $x [expr {$pl + 0.625}] -0.715 -0.775 {w 1 l 0.13 nf 1 topc 0 botc 1}
-device M79 sg13_lv_nmos $x [expr {$nl - 0.375}] -0.405 -0.525 {w 0.5 l 0.13 nf 1 topc 1 botc 0}
-set p78 [expr {$pl + 0.72}]
-shared_gate $x $t_freeze
-via via1 [expr {$x - 0.255}] $yl_n
-via via1 [expr {$x - 0.255}] $p78
-vwire metal2 [expr {$x - 0.255}] [expr {$yl_n - 0.23}] [expr {$t_freeze_n + 0.23}]
-via via2 [expr {$x - 0.255}] $t_freeze_n
-to_rail [expr {$x + 0.255}] $p78 $vdd_l
-to_rail [expr {$x + 0.255}] $yl_n $vss_l
+# column 7, x 42.6: M78, M79 drive freeze from freeze_n
+set x 42.6
+set p [pmos_at M78 $x 4]
+set n [nmos_at M79 $x 2]
+shared_gate $x $t_freeze_n
+via via1 [expr {$x - 0.255}] $n
+via via1 [expr {$x - 0.255}] [expr {$pl + 0.5}]
+vwire metal2 [expr {$x - 0.255}] [expr {$n - 0.23}] [expr {$t_freeze + 0.23}]
+via via2 [expr {$x - 0.255}] $t_freeze
+to_rail [expr {$x + 0.255}] $p $vdd_l
+to_rail [expr {$x + 0.255}] $n $vss_l
 
-# column 5, x 47: the hold switch M62 (gate freeze) and M61 (gate freeze_n) between select
+# column 8, x 44.4: M93, the keeper of stretch, from stretch to the pull line
+set x 44.4
+set n [nmos_at M93 $x 1]
+nmos_gate $x $t_freeze_n
+stripe_down [expr {$x - 0.255}] $pull_y $n
+riser [expr {$x + 0.255}] $n $t_stretch
+
+hwire metal1 $pull_y [expr {36.855 - 0.13}] [expr {44.145 + 0.13}] 0.2
+
+# column 9, x 47: the hold switch M62 (gate freeze) and M61 (gate freeze_n) between select
 # on the right and held on the left
 set x 47.0
 device M62 sg13_lv_pmos $x [expr {$pl + 1.125}] -0.715 -1.275 {w 2 l 0.13 nf 1 topc 0 botc 1}
@@ -418,43 +491,40 @@ vwire metal2 $xsel [expr {$yl_n - 0.23}] [expr {$p62 + 0.23}]
 via via2 $xsel $yl_n
 vwire metal3 $xsel [expr {$track3 - 0.13}] [expr {$yl_n + 0.23}]
 
-# column 6, x 50: M75 empties the stretch cap while hold is high, against M74 (gate vss)
-set x 50.0
-device M75 sg13_lv_nmos $x [expr {$nl - 1.125}] -0.405 -1.275 {w 2 l 0.13 nf 1 topc 1 botc 0}
-device M74 sg13_lv_pmos $x [expr {$pl + 0.205}] -1.68 -0.36 {w 0.15 l 2 nf 1 topc 0 botc 1}
-set n75 [expr {$nl - 1.22}]
-set p74 [expr {$pl + 0.305}]
-hwire metal1 $nl [expr {$x - 1.23}] $x 0.16
-rect metal1 [expr {$x - 1.13}] [expr {$nl - 0.42}] [expr {$x - 0.87}] [expr {$nl + 0.2}]
-riser [expr {$x - 1.0}] $nl $t_hold
-rect metal1 [expr {$x - 0.385}] [expr {$vss_l}] [expr {$x - 0.125}] [expr {$n75}]
-rect metal1 [expr {$x + 1.09}] [expr {$p74 - 0.08}] [expr {$x + 1.35}] [expr {$p74 + 0.4}]
-rect metal1 [expr {$x - 1.35}] [expr {$p74 - 0.08}] [expr {$x - 1.09}] [expr {$p74 + 0.4}]
-vwire metal1 [expr {$x - 1.22}] [expr {$p74 - 0.08}] $vdd_l
-via via1 [expr {$x + 0.255}] $n75
-hwire metal2 $n75 [expr {$x + 0.025}] [expr {$x + 1.35}]
-vwire metal2 [expr {$x + 1.22}] [expr {$n75 - 0.13}] [expr {$p74 + 0.2}]
-riser [expr {$x + 1.22}] [expr {$p74 + 0.2}] $t_stretch_n
+# ramp runs on metal2 at x 48.75 from the stretch resistor under the row up through it to the
+# gate contacts of the stretch cap above it
+set ramp_x 48.75
 
-# column 7, x 54: M90, the stretch cap, a pmos to vdd; it grows upwards from its gate contact,
-# which stays in line with the row
-set x 54.0
-device M90 sg13_lv_pmos $x [expr {$pl + 0.875}] -1.65 -1.025 {w 3.8 l 2 nf 1 topc 0 botc 1}
-set p90 [expr {$pl + 0.97}]
-rect metal1 [expr {$x - 0.13}] [expr {$pl - 0.25}] [expr {$x + 0.13}] [expr {$pl + 0.25}]
-riser $x $pl $t_stretch_n
-to_rail [expr {$x - 1.19}] $p90 $vdd_l
-rect metal1 [expr {$x - 1.32}] [expr {$p90 + 0.6}] [expr {$x + 1.32}] [expr {$p90 + 0.86}]
+# column 10, x 50: M91, M92 trip on ramp and give stretch; the gate stub turns left to ramp
+set x 50.0
+set p [pmos_at M91 $x 2]
+set n [nmos_at M92 $x 2]
+vwire metal1 $x [expr {$nl - 0.08}] [expr {$pl + 0.08}]
+hwire metal1 $ym [expr {$ramp_x - 0.13}] $x 0.26
+rect metal1 [expr {$ramp_x - 0.13}] [expr {$ym - 0.25}] [expr {$ramp_x + 0.13}] [expr {$ym + 0.25}]
+via via1 $ramp_x $ym
+inverter $x $p $n $t_stretch
+to_rail [expr {$x + 0.255}] $p $vdd_l
+to_rail [expr {$x + 0.255}] $n $vss_l
+
+# column 11, x 52: M75 empties the stretch cap while hold is high
+set x 52.0
+set n [nmos_at M75 $x 2]
+nmos_gate $x $t_hold
+riser [expr {$x - 0.255}] $n $t_ramp
+to_rail [expr {$x + 0.255}] $n $vss_l
+via via2 $ramp_x $t_ramp
 
 # tracks
-hwire metal3 $t_freeze [expr {40.255 - 0.23}] [expr {48.0 + 0.23}]
-hwire metal3 $t_freeze_n [expr {43.745 - 0.23}] [expr {46.0 + 0.23}]
-hwire metal3 $t_stuck [expr {37.745 - 0.23}] [expr {41.0 + 0.23}]
-hwire metal3 $t_hold [expr {37.0 - 0.23}] [expr {49.0 + 0.23}]
-hwire metal3 $t_stretch_n [expr {43.0 - 0.23}] [expr {54.0 + 0.23}]
+hwire metal3 $t_ramp [expr {$ramp_x - 0.23}] [expr {51.745 + 0.23}]
+hwire metal3 $t_freeze [expr {42.345 - 0.23}] [expr {48.0 + 0.23}]
+hwire metal3 $t_freeze_n [expr {36.345 - 0.23}] [expr {46.0 + 0.23}]
+hwire metal3 $t_stuck [expr {31.6 - 0.23}] [expr {32.345 + 0.23}]
+hwire metal3 $t_stuck_n [expr {33.6 - 0.23}] [expr {55.22 + 0.23}]
+hwire metal3 $t_hold [expr {35.6 - 0.23}] [expr {53.0 + 0.23}]
+hwire metal3 $t_stretch [expr {41.6 - 0.23}] [expr {49.745 + 0.23}]
 hwire metal3 $t_held [expr {46.745 - 0.23}] 57.63
-
-hwire metal3 $t_stuck_n [expr {35.745 - 0.23}] [expr {55.22 + 0.23}]
+hwire metal3 $t_ok [expr {30.345 - 0.23}] [expr {37.6 + 0.23}]
 
 # timeout devices under the row: M85, the long weak discharge, and M86, the timeout cap
 
@@ -470,7 +540,7 @@ foreach xe {34.78 55.22} {
 }
 set tlow [expr {$pad85 - 0.22}]
 vwire metal2 $timing_x [expr {$tlow - 0.13}] [expr {$n89 - 0.15 + 0.23}]
-hwire metal2 $tlow [expr {34.78 - 0.23}] [expr {$timing_x + 0.13}]
+hwire metal2 $tlow [expr {$timing_x - 0.13}] [expr {34.78 + 0.23}]
 riser 55.22 $tlow $t_stuck_n
 
 # M86, gate bar on top to stuck_n, both stripes to vss by a bar underneath
@@ -484,6 +554,97 @@ vwire metal2 55.22 [expr {$g86 - 0.13}] [expr {$tlow + 0.13}]
 rect metal1 49.18 1.7 49.44 [expr {$y86 - 1.9}]
 rect metal1 53.56 1.7 53.82 [expr {$y86 - 1.9}]
 rect metal1 49.18 1.7 53.82 1.95
+
+# stretch cap M90 over the row, nine 2 um fingers 7.5 um wide with their gate contacts below on
+# a strap that ramp reaches. The source and drain stripes rise to a vdd bar above it, which a
+# stack at x 45, on a stripe, takes to the vdd spine. Its nwell joins the row's
+set cap_x 43.81
+set cap_y 21.405
+box [expr {$cap_x - 11.17}]um [expr {$cap_y - 4.025}]um [expr {$cap_x - 11.17}]um [expr {$cap_y - 4.025}]um
+eval magic::gencell sg13g2::sg13_lv_pmos M90 w 7.5 l 2 nf 9 topc 0 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+rect nwell [expr {$cap_x - 11.17}] [expr {$yl_p + 3.3}] [expr {$cap_x + 11.17}] [expr {$cap_y + 4.155}]
+set cap_gate [expr {$cap_y - 3.875}]
+hwire metal1 $cap_gate [expr {$cap_x - 10.45}] [expr {$cap_x + 10.45}] 0.2
+set cap_bar [expr {$cap_y + 4.2}]
+for {set k 0} {$k <= 9} {incr k} {
+    set xs [expr {$cap_x - 10.71 + 2.38 * $k}]
+    rect metal1 [expr {$xs - 0.13}] [expr {$cap_y + 3.6}] [expr {$xs + 0.13}] $cap_bar
+}
+hwire metal1 $cap_bar [expr {$cap_x - 10.84}] [expr {$cap_x + 10.84}] 0.3
+
+# ramp on metal2 from the resistor's end under the row to a tab below the cap's gate strap,
+# which is kept thin to clear the stripes above it
+set ramp_top [expr {$cap_gate - 0.11}]
+rect metal1 [expr {$ramp_x - 0.2}] [expr {$ramp_top - 0.22}] [expr {$ramp_x + 0.2}] [expr {$cap_gate + 0.1}]
+via via1 $ramp_x $ramp_top
+vwire metal2 $ramp_x [expr {5.44 - 0.23}] [expr {$ramp_top + 0.23}]
+
+# stretch resistor, 12 units of rppd 0.5 um by 3.57 um above the cap and right of the string,
+# and 14 units of 0.5 um by 5.32 um under the row, each array in its own ring. The units are in
+# series by metal1 bars that alternate between their top and bottom contacts. vdd enters the
+# upper array at its left end, whose right end drops along x 56 and y 2.5 to the left end of
+# the lower array, and ramp leaves the lower array at its right end
+
+# place a generated cell by its ring, whose outer lower left corner goes to x y
+proc ring_at {name x y} {
+    select cell $name
+    set b [box values]
+    move [expr {$x - 0.31 - [lindex $b 0]}]um [expr {$y - 0.31 - [lindex $b 1]}]um
+}
+
+# metal1 bars for a zigzag of n units at x0 + 0.98 i, with contacts at ytop and ybot; the end
+# units get pads large enough for a via
+proc zigzag {x0 n ytop ybot} {
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i % 2 == 0} { set y $ybot } else { set y $ytop }
+        set xa [expr {$x0 + 0.98 * $i - 0.23}]
+        set xb [expr {$x0 + 0.98 * ($i + 1) + 0.23}]
+        rect metal1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
+    }
+}
+proc contact_pad {x y} {
+    rect metal1 [expr {$x - 0.23}] [expr {$y - 0.18}] [expr {$x + 0.23}] [expr {$y + 0.18}]
+    via via1 $x $y
+}
+
+# upper array, ring from x 41.6 y 26.2
+set upper_x [expr {41.6 + 0.96}]
+set upper_top [expr {26.2 + 2.925 + 2.065}]
+set upper_bot [expr {26.2 + 2.925 - 2.065}]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::rppd upper w 0.5 l 3.57 bar 0 guard 1 vias 0 nx 12
+ring_at upper 41.6 26.2
+zigzag $upper_x 12 $upper_top $upper_bot
+contact_pad $upper_x $upper_top
+set upper_end [expr {$upper_x + 0.98 * 11}]
+contact_pad $upper_end $upper_top
+
+# its ring to the string's ring, both on vss
+rect metal1 41.04 29.0 41.83 29.3
+
+# lower array, ring from x 33.6 y -1.3
+set lower_x [expr {33.6 + 0.96}]
+set lower_top [expr {-1.3 + 3.8 + 2.94}]
+set lower_bot [expr {-1.3 + 3.8 - 2.94}]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::rppd lower w 0.5 l 5.32 bar 0 guard 1 vias 0 nx 14
+ring_at lower 33.6 -1.3
+zigzag $lower_x 14 $lower_top $lower_bot
+contact_pad $lower_x $lower_top
+set lower_end [expr {$lower_x + 0.98 * 13}]
+contact_pad $lower_end $lower_top
+
+# its ring to the vss bar of M86
+rect metal1 48.03 1.7 49.3 1.95
+
+# the drop from the upper array to the lower one, clear of R28 on the right and of M86 below
+hwire metal2 $upper_top [expr {$upper_end - 0.23}] [expr {56.0 + 0.13}]
+vwire metal2 56.0 2.37 [expr {$upper_top + 0.13}]
+hwire metal2 2.5 [expr {$lower_x - 0.13}] [expr {56.0 + 0.13}]
+vwire metal2 $lower_x 2.37 [expr {$lower_top + 0.23}]
+
+# ramp from the lower array's right end to x 48.75
+hwire metal2 $lower_top [expr {$lower_end - 0.23}] [expr {$ramp_x + 0.13}]
 
 # filter: R28 on the right edge, outside the cap, so that its vth end reaches the top plate
 # through a via stack of its own; held at its top
@@ -536,8 +697,12 @@ stack vdd_string metal1 metal4 39.5 $top_y
 stack vdd_logic metal1 metal4 45.0 $vdd_l
 stack vdd_m85 metal1 metal4 45.0 [expr {$y85 + 0.205}]
 stack vss_logic metal1 metal4 49.5 $vss_l
-stack vss_m74 metal1 metal4 49.5 $pl
 stack vss_m86 metal1 metal4 49.5 [expr {$y86 - 0.1}]
+
+# the stretch cap's vdd bar and the upper end of the stretch resistor
+stack vdd_cap metal1 metal4 45.0 $cap_bar
+vwire metal2 $upper_x [expr {$upper_top - 0.23}] [expr {$top_y + 0.13}]
+stack vdd_upper metal2 metal4 $upper_x $top_y
 
 vwire metal4 2.0 [expr {$yp_c + 2.5}] [expr {$top_y + 0.2}] 0.4
 vwire metal4 2.8 -1.8 [expr {$sy - 2.59}] 0.4
@@ -578,7 +743,9 @@ stack vth_down metal2 metal5 $xr 2.12
 # string and R28, 0.18 um beyond their poly
 set xb1 [expr {[ux 0] - 0.68}]
 set xb2 [expr {[ux 26] + 0.68}]
-property MASKHINTS_EXTBLOCK "$xb1 [expr {$sy - 2.41}] $xb2 [expr {$sy + 2.41}] [expr {$xr - 0.43}] [expr {$yr - 10.31}] [expr {$xr + 0.43}] [expr {$yr + 10.31}]"
+set upper_y [expr {26.2 + 2.925}]
+set lower_y [expr {-1.3 + 3.8}]
+property MASKHINTS_EXTBLOCK "$xb1 [expr {$sy - 2.41}] $xb2 [expr {$sy + 2.41}] [expr {$xr - 0.43}] [expr {$yr - 10.31}] [expr {$xr + 0.43}] [expr {$yr + 10.31}] [expr {$upper_x - 0.43}] [expr {$upper_y - 2.395}] [expr {$upper_end + 0.43}] [expr {$upper_y + 2.395}] [expr {$lower_x - 0.43}] [expr {$lower_y - 3.27}] [expr {$lower_end + 0.43}] [expr {$lower_y + 3.27}]"
 
 proc port_label {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
