@@ -46,8 +46,8 @@ echo "freeze_rise_ps = $&freeze_rise_ps"
 echo "window_ns = $&window_ns"
 echo "timeout_ns = $&timeout_ns"
 
-* 10 % to 90 % times of freeze: its rise after hold, its fall at the end of the stretch and its
-* fall at the timeout; a failed meas keeps the old value, so the starting ones are absurd
+* 10 % to 90 % times of freeze at its rise after hold, its fall at the end of the stretch and its
+* fall at the timeout. A failed meas keeps the old value, so the starting values are absurd.
 let edge_low = window_level*0.2
 let edge_high = window_level*1.8
 let rise_start = 1

@@ -693,7 +693,7 @@ rect nwell 1.4 [expr {$yp_a - 2.31}] 4.5 [expr {$yp_a + 3.45}]
 stack vss_string metal1 metal4 3.4 [expr {$sy - 2.79}]
 stack vdd_string metal1 metal4 39.5 $top_y
 
-# logic rails, M85's gate (vdd), M74's gate and M86 (vss)
+# logic rails, M85's gate (vdd) and M86 (vss)
 stack vdd_logic metal1 metal4 45.0 $vdd_l
 stack vdd_m85 metal1 metal4 45.0 [expr {$y85 + 0.205}]
 stack vss_logic metal1 metal4 49.5 $vss_l
