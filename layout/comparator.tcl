@@ -135,23 +135,25 @@ hwire metal2 $yd 20.17 29.45 0.3
 # input pair
 
 # common centroid in two rows at x = 1.8 + 1.3 k, one orientation, source on the left stripe:
-# lower row D B A A B D, upper row D A B B A D, A the inp quarters and B the inn quarters
+# lower row D B A A B D, upper row D A B B A D, A the inp quarters and B the inn quarters. The
+# rows are 5.3 um apart for the 4 um fingers, and the second stage keeps yb2 for its own row
 set yb1 15.6
 set yb2 19.9
+set yp2 20.9
 set lower {D M2A M1A M1B M2B D}
 set upper {D M1C M2C M2D M1D D}
 proc qx {k} { return [expr {1.8 + 1.3 * $k}] }
 
 # metal2 lines over each row: vss for the dummies, tail1, pre_p and pre_n
-foreach yc [list $yb1 $yb2] row [list $lower $upper] tag {l u} {
+foreach yc [list $yb1 $yp2] row [list $lower $upper] tag {l u} {
     for {set k 0} {$k < 6} {incr k} {
         set name [lindex $row $k]
         set x [qx $k]
         if {$name eq "D"} { set name DUM$tag$k }
-        device $name sg13_lv_nmos $x $yc {w 3 l 0.2 nf 1}
+        device $name sg13_lv_nmos $x $yc {w 4 l 0.2 nf 1}
         if {[string match DUM* $name]} {
             # dummy: drain, gate and source shorted on metal1 and tied to vss
-            rect metal1 [expr {$x - 0.37}] [expr {$yc - 1.825}] [expr {$x + 0.37}] [expr {$yc + 1.825}]
+            rect metal1 [expr {$x - 0.37}] [expr {$yc - 2.325}] [expr {$x + 0.37}] [expr {$yc + 2.325}]
             via via1 [expr {$x - 0.29}] [expr {$yc - 1.05}]
         } else {
             via via1 [expr {$x - 0.29}] [expr {$yc - 0.35}]
@@ -160,8 +162,8 @@ foreach yc [list $yb1 $yb2] row [list $lower $upper] tag {l u} {
             } else {
                 via via1 [expr {$x + 0.29}] [expr {$yc + 0.35}]
             }
-            gate_strip [expr {$x - 0.215}] [expr {$x + 0.215}] [expr {$yc + 1.72}] 1
-            gate_strip [expr {$x - 0.215}] [expr {$x + 0.215}] [expr {$yc - 1.72}] -1
+            gate_strip [expr {$x - 0.215}] [expr {$x + 0.215}] [expr {$yc + 2.22}] 1
+            gate_strip [expr {$x - 0.215}] [expr {$x + 0.215}] [expr {$yc - 2.22}] -1
         }
     }
     hwire metal2 [expr {$yc - 0.35}] 1.3 11.73
@@ -169,22 +171,22 @@ foreach yc [list $yb1 $yb2] row [list $lower $upper] tag {l u} {
     hwire metal2 [expr {$yc + 1.05}] 1.3 10.93
 }
 hwire metal2 [expr {$yb1 - 1.05}] 0.27 35.33
-hwire metal2 [expr {$yb2 - 1.05}] 0.27 9.0
+hwire metal2 [expr {$yp2 - 1.05}] 0.27 9.0
 via via1 0.4 [expr {$yb1 - 1.05}]
-via via1 0.4 [expr {$yb2 - 1.05}]
+via via1 0.4 [expr {$yp2 - 1.05}]
 
 # gates leave on the outer side of each row: inp on the nearer line, inn on the farther one
 set inp_low 13.2
 set inn_low 12.6
-set inp_high 22.3
-set inn_high 22.9
+set inp_high 23.3
+set inn_high 23.9
 foreach k {1 2 3 4} {
     set x [qx $k]
-    set pad [expr {$yb1 - 1.72}]
+    set pad [expr {$yb1 - 2.22}]
     if {[string match M1* [lindex $lower $k]]} { set line $inp_low } else { set line $inn_low }
     vwire metal1 $x [expr {$line - 0.13}] $pad 0.2
     via via1 $x $line
-    set pad [expr {$yb2 + 1.72}]
+    set pad [expr {$yp2 + 2.22}]
     if {[string match M1* [lindex $upper $k]]} { set line $inp_high } else { set line $inn_high }
     vwire metal1 $x $pad [expr {$line + 0.13}] 0.2
     via via1 $x $line
@@ -208,11 +210,12 @@ via via2 $x_inn $inn_high
 vwire metal3 $x_inn [expr {$inn_low - 0.13}] [expr {$inn_high + 0.13}]
 via via2 $x_tail1 $yd
 via via2 $x_tail1 [expr {$yb1 - 0.35}]
-via via2 $x_tail1 [expr {$yb2 - 0.35}]
-vwire metal3 $x_tail1 [expr {$yd - 0.13}] [expr {$yb2 - 0.22}]
+via via2 $x_tail1 [expr {$yp2 - 0.35}]
+vwire metal3 $x_tail1 [expr {$yd - 0.13}] [expr {$yp2 - 0.22}]
 
-# loads above the pair, outside the well; tops to vdd, bottoms down to the pre lines
-set yr 26.2
+# loads above the pair, outside the well; tops to vdd, bottoms down to the pre lines, their
+# contacts clear of the end of the upper inn gate line on metal2
+set yr 26.5
 foreach name {R1 R2} x [list $x_pre_n $x_pre_p] {
     box [expr {$x - 0.5}]um [expr {$yr - 2.03}]um [expr {$x - 0.5}]um [expr {$yr - 2.03}]um
     magic::gencell sg13g2::rppd $name w 1 l 3.2 bar 0 guard 0
@@ -225,11 +228,11 @@ property MASKHINTS_EXTBLOCK "[expr {$x_pre_n - 0.68}] [expr {$yr - 2.21}] [expr 
 # pre_n and pre_p: both rows of the pair, the loads, and on to the gates of M4 and M5
 set pre_n_run 17.45
 set pre_p_run 18.0
-foreach y [list [expr {$yb1 + 1.05}] [expr {$yb2 + 1.05}] $pre_n_run [expr {$yr - 1.88}]] {
+foreach y [list [expr {$yb1 + 1.05}] [expr {$yp2 + 1.05}] $pre_n_run [expr {$yr - 1.88}]] {
     via via2 $x_pre_n $y
 }
 vwire metal3 $x_pre_n [expr {$yb1 + 0.92}] [expr {$yr - 1.75}]
-foreach y [list [expr {$yb1 + 0.35}] [expr {$yb2 + 0.35}] $pre_p_run [expr {$yr - 1.88}]] {
+foreach y [list [expr {$yb1 + 0.35}] [expr {$yp2 + 0.35}] $pre_p_run [expr {$yr - 1.88}]] {
     via via2 $x_pre_p $y
 }
 vwire metal3 $x_pre_p [expr {$yb1 + 0.22}] [expr {$yr - 1.75}]

@@ -402,13 +402,20 @@ stripe_down [expr {$x + 0.255}] $vss_strip $n
 
 # column 3, x 34.6: M84 charges stuck_n while hold is low, M89 lets M85 discharge it
 set x 34.6
-device M84 sg13_lv_pmos $x [expr {$pl + 0.375}] -0.715 -0.525 {w 0.5 l 0.13 nf 1 topc 0 botc 1}
+# M84 is 0.15 um by 0.5 um: its gate contact lies 0.205 um under its origin and its stripes
+# at +-0.47 um, 0.16 um tall, so each stripe is carried up on metal1 to a via clear of the gate
+device M84 sg13_lv_pmos $x [expr {$pl + 0.205}] -0.93 -0.36 {w 0.15 l 0.5 nf 1 topc 0 botc 1}
 device M89 sg13_lv_nmos $x [expr {$nl - 0.235}] -0.435 -0.39 {w 0.15 l 0.13 nf 1 topc 1 botc 0}
 set p84 [expr {$pl + 0.47}]
 set n89 [expr {$nl - 0.37}]
 shared_gate $x $t_hold
-riser [expr {$x - 0.255}] $p84 $t_stuck_n
-to_rail [expr {$x + 0.255}] $p84 $vdd_l
+foreach xs [list [expr {$x - 0.47}] [expr {$x + 0.47}]] {
+    rect metal1 [expr {$xs - 0.13}] [expr {$pl + 0.225}] [expr {$xs + 0.13}] [expr {$p84 + 0.2}]
+}
+# its gate pad is wider than the strap: fill the notch between the pad and the strap's stub
+rect metal1 [expr {$x + 0.13}] [expr {$ym + 0.13}] [expr {$x + 0.23}] $pl
+riser [expr {$x - 0.47}] $p84 $t_stuck_n
+to_rail [expr {$x + 0.47}] $p84 $vdd_l
 rect metal1 [expr {$x - 0.415}] [expr {$n89 - 0.35}] [expr {$x - 0.155}] [expr {$n89 + 0.08}]
 rect metal1 [expr {$x + 0.155}] [expr {$n89 - 0.35}] [expr {$x + 0.415}] [expr {$n89 + 0.08}]
 to_rail [expr {$x + 0.285}] [expr {$n89 - 0.15}] $vss_l
@@ -544,15 +551,15 @@ hwire metal2 $tlow [expr {$timing_x - 0.13}] [expr {34.78 + 0.23}]
 riser 55.22 $tlow $t_stuck_n
 
 # M86, gate bar on top to stuck_n, both stripes to vss by a bar underneath
-set y86 4.1
-device M86 sg13_lv_nmos 51.5 $y86 -2.34 -2.275 {w 4 l 4 nf 1 topc 1 botc 0}
-set g86 [expr {$y86 + 2.125}]
+set y86 5.1
+device M86 sg13_lv_nmos 51.5 $y86 -2.34 -1.275 {w 2 l 4 nf 1 topc 1 botc 0}
+set g86 [expr {$y86 + 1.125}]
 rect metal1 52.87 [expr {$g86 - 0.25}] 53.13 [expr {$g86 + 0.25}]
 via via1 53.0 $g86
 hwire metal2 $g86 [expr {53.0 - 0.23}] [expr {55.22 + 0.13}]
 vwire metal2 55.22 [expr {$g86 - 0.13}] [expr {$tlow + 0.13}]
-rect metal1 49.18 1.7 49.44 [expr {$y86 - 1.9}]
-rect metal1 53.56 1.7 53.82 [expr {$y86 - 1.9}]
+rect metal1 49.18 1.7 49.44 [expr {$y86 - 0.9}]
+rect metal1 53.56 1.7 53.82 [expr {$y86 - 0.9}]
 rect metal1 49.18 1.7 53.82 1.95
 
 # stretch cap M90 over the row, nine 2 um fingers 7.5 um wide with their gate contacts below on
@@ -718,10 +725,8 @@ via via3 49.5 -1.6
 
 # filter cap over the whole block (the cap layers clear every device and wire below metal5),
 # top plates to vth: C2, a 25.8 um square on the left, and C2C above C2B, 25.8 um by 12 um
-# each, on the right, their plates 0.6 um apart. C2 and C2C take their bottom plates to vdd
-# through the vdd spines at x 2 and 45, C2B to vss through the vss spine at x 49.5, so that
-# `vth` moves by three quarters of a fast supply step, between the half that `sig` follows
-# at once at ff_cold and the whole that it follows within 5 ns at ss_cold
+# each, on the right, their plates 0.6 um apart. All three take their bottom plates to vdd
+# through the vdd spines at x 2 and 45, so that `vth` follows a supply ripple as `sig` does
 
 box 0.5um 0.5um 0.5um 0.5um
 magic::gencell sg13g2::cap_cmim C2 w 25.8 l 25.8
@@ -730,7 +735,7 @@ magic::gencell sg13g2::cap_cmim C2B w 25.8 l 12.0
 box 28.1um 14.3um 28.1um 14.3um
 magic::gencell sg13g2::cap_cmim C2C w 25.8 l 12.0
 rect metal6 26.0 1.3 29.0 26.7
-foreach {x y} {2.0 10.0 2.0 20.0 45.0 20.0 45.0 26.0 49.5 4.0 49.5 9.0} {
+foreach {x y} {2.0 10.0 2.0 20.0 45.0 20.0 45.0 26.0 45.0 8.5 45.0 11.0} {
     stack c2_$x$y metal4 metal5 $x $y
 }
 rect metal6 53.0 1.3 58.4 2.94

@@ -19,49 +19,49 @@ C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=R2 w=1e-6 l=3.2e-6 model=rppd body=vss
 C {lab_pin.sym} 400 -250 0 0 {name=p9 lab=vdd}
 C {lab_pin.sym} 400 -190 0 0 {name=p10 lab=pre_p}
 T {matches R1} 430 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=M1A l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=M1A l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=p11 lab=inp}
 C {lab_pin.sym} 60 -30 0 1 {name=p12 lab=pre_n}
 C {lab_pin.sym} 60 30 0 1 {name=p13 lab=tail1}
 C {lab_pin.sym} 60 0 0 1 {name=p14 lab=vss}
-T {4 x 3u/0.2u per side, offset against the load on sig} 20 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M1B l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 x 4u/0.2u per side: offset against the load on sig, and a gate-source drop low enough that tail1 stays 50 mV above saturation at ss_hot over mismatch} 20 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M1B l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 0 0 0 {name=p15 lab=inp}
 C {lab_pin.sym} 360 -30 0 1 {name=p16 lab=pre_n}
 C {lab_pin.sym} 360 30 0 1 {name=p17 lab=tail1}
 C {lab_pin.sym} 360 0 0 1 {name=p18 lab=vss}
 T {quarter of the inp device} 320 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M1C l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M1C l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=p19 lab=inp}
 C {lab_pin.sym} 660 -30 0 1 {name=p20 lab=pre_n}
 C {lab_pin.sym} 660 30 0 1 {name=p21 lab=tail1}
 C {lab_pin.sym} 660 0 0 1 {name=p22 lab=vss}
 T {quarter of the inp device} 620 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=M1D l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=M1D l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 0 0 0 {name=p23 lab=inp}
 C {lab_pin.sym} 960 -30 0 1 {name=p24 lab=pre_n}
 C {lab_pin.sym} 960 30 0 1 {name=p25 lab=tail1}
 C {lab_pin.sym} 960 0 0 1 {name=p26 lab=vss}
 T {quarter of the inp device} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M2A l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M2A l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 0 0 0 {name=p27 lab=inn}
 C {lab_pin.sym} 1260 -30 0 1 {name=p28 lab=pre_p}
 C {lab_pin.sym} 1260 30 0 1 {name=p29 lab=tail1}
 C {lab_pin.sym} 1260 0 0 1 {name=p30 lab=vss}
 T {quarter of the inn device} 1220 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 0 0 0 {name=M2B l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 0 0 0 {name=M2B l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 0 0 0 {name=p31 lab=inn}
 C {lab_pin.sym} 1560 -30 0 1 {name=p32 lab=pre_p}
 C {lab_pin.sym} 1560 30 0 1 {name=p33 lab=tail1}
 C {lab_pin.sym} 1560 0 0 1 {name=p34 lab=vss}
 T {quarter of the inn device} 1520 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 0 0 0 {name=M2C l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 0 0 0 {name=M2C l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 0 0 0 {name=p35 lab=inn}
 C {lab_pin.sym} 1860 -30 0 1 {name=p36 lab=pre_p}
 C {lab_pin.sym} 1860 30 0 1 {name=p37 lab=tail1}
 C {lab_pin.sym} 1860 0 0 1 {name=p38 lab=vss}
 T {quarter of the inn device} 1820 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 0 0 0 {name=M2D l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 0 0 0 {name=M2D l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 0 0 0 {name=p39 lab=inn}
 C {lab_pin.sym} 2160 -30 0 1 {name=p40 lab=pre_p}
 C {lab_pin.sym} 2160 30 0 1 {name=p41 lab=tail1}
