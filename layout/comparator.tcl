@@ -242,10 +242,10 @@ vwire metal3 $x_pre_p [expr {$yb1 + 0.22}] [expr {$yr - 1.75}]
 # M4 and M5 over M8, sources down to tail2, drains to mirror and stage2 on metal2 at yb2 + 0.7
 set x4 22.0
 set x5 25.4
-device M4 sg13_lv_nmos $x4 $yb2 {w 3 l 0.2 nf 4}
-device M5 sg13_lv_nmos $x5 $yb2 {w 3 l 0.2 nf 4}
-gate_strips $x4 $yb2 4 0.2 3
-gate_strips $x5 $yb2 4 0.2 3
+device M4 sg13_lv_nmos $x4 $yb2 {w 4 l 0.2 nf 4}
+device M5 sg13_lv_nmos $x5 $yb2 {w 4 l 0.2 nf 4}
+gate_strips $x4 $yb2 4 0.2 4
+gate_strips $x5 $yb2 4 0.2 4
 foreach x [list $x4 $x5] {
     foreach i {0 2 4} { via via1 [stripe $x 4 0.2 $i] [expr {$yb2 - 1.05}] }
     foreach i {1 3} { via via1 [stripe $x 4 0.2 $i] [expr {$yb2 + 0.7}] }
@@ -262,9 +262,12 @@ hwire metal2 [expr {$yb2 + 0.7}] 24.17 28.73
 hwire metal2 $pre_n_run $x_pre_n 21.26
 set x [finger $x4 4 0.2 0]
 via via1 $x $pre_n_run
-vwire metal1 $x [expr {$pre_n_run - 0.13}] [expr {$yb2 - 1.72}] 0.2
+vwire metal1 $x [expr {$pre_n_run - 0.13}] [expr {$yb2 - 2.22}] 0.2
 hwire metal2 $pre_p_run $x_pre_p 26.4
-via via1 [finger $x5 4 0.2 3] $pre_p_run
+# pre_p drops to M5's lower gate line below the source and drain stripes on metal2
+set x [finger $x5 4 0.2 3]
+via via1 $x 17.55
+vwire metal2 $x 17.42 $pre_p_run
 
 # tail bias: MB mirrors the bias diode into MPB, MPC returns the current into MNC
 set xmb 15.5

@@ -151,10 +151,18 @@ def test_margin_of_two_pole_loop():
 
 
 def test_margin_past_minus_180_fails():
-    # the wrapped phase would read +170 deg there, a margin of 350 deg
+    # the wrapped phase would read +170 deg there, a margin of 350 deg; unwrapped it is -190 deg
     figures, text = run("margin_past_180.sp")
-    assert "margin_deg" not in figures
+    assert figures["margin_deg"] == pytest.approx(-10, abs=1.0)
     assert "past -180" in text
+
+
+def test_margin_above_0_fails():
+    # three right-half-plane poles: the unwrapped phase rises to +190 deg at the crossover, a
+    # margin of 370 deg that a wrap back by 360 would read as a passing 10 deg
+    figures, text = run("margin_above_0.sp")
+    assert figures["margin_deg"] == pytest.approx(-190, abs=1.0)
+    assert "above 0 deg" in text
 
 
 def test_train_windows():

@@ -86,13 +86,13 @@ C {lab_pin.sym} 360 450 0 1 {name=p52 lab=stage2}
 C {lab_pin.sym} 360 390 0 1 {name=p53 lab=vdd}
 C {lab_pin.sym} 360 420 0 1 {name=p54 lab=vdd}
 T {matches M6} 320 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 600 0 0 {name=M4 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 600 0 0 {name=M4 l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 600 0 0 {name=p55 lab=pre_n}
 C {lab_pin.sym} 60 570 0 1 {name=p56 lab=mirror}
 C {lab_pin.sym} 60 630 0 1 {name=p57 lab=tail2}
 C {lab_pin.sym} 60 600 0 1 {name=p58 lab=vss}
-T {14 uA/um, low gate-source drop leaves tail2 its headroom} 20 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=M5 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA/um: a gate-source drop low enough that tail2 stays 50 mV above saturation at ss_hot with ibias 5 % high} 20 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=M5 l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 600 0 0 {name=p59 lab=pre_p}
 C {lab_pin.sym} 360 570 0 1 {name=p60 lab=stage2}
 C {lab_pin.sym} 360 630 0 1 {name=p61 lab=tail2}
