@@ -10,9 +10,7 @@ xrsl rsl_top 0 0 rppd w=0.5u l=15u m=1 b=0
 .save v(out) v(in) v(vdd) v(xdut.xcore.sig) v(xdut.xcore.vth) v(xdut.o) v(xdut.p) v(xdut.xcore.xfront.sl) v(xdut.xcore.xfront.t) i(vrsl)
 
 .control
-* a 100 ps largest step: with 200 ps, one mismatch sample at tt stopped at the trip of the hold
-* window's keeper, 70 ns after the 10 mA event (timestep too small)
-tran 5p 180n 0 100p
+tran 5p 180n 0 200p
 let edge_wave = v(out)
 let edge_level = mean(v(vdd))/2
 let edge_t1 = 30n

@@ -17,8 +17,10 @@ iref vsupply ibias 50u
 cspad an 0 2p
 rspad an in 10
 cpad in vss_channel 50f
-xesd_vdd vdd in vss_channel diodevdd_2kv
-xesd_vss vdd in vss_channel diodevss_2kv
+* the pad's ESD pair as in benches/fixture_spad.spice, on the channel's ground
+desd_vdd in vdd diodevdd_mod area=35 pj=58.08
+desd_vss vss_channel in diodevss_mod area=35 pj=58.08
+csub vdd vss_channel 23f
 xtdc out_tdc out vdd 0 sg13g2_inv_1
 cout out 0 50f
 

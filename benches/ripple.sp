@@ -7,10 +7,8 @@ ripple: 30 mV of supply ripple at 100 MHz, 300 MHz and 1 GHz, a 2 mA event at fo
 .include benches/fixture_spad.spice
 xdut in out code0 code1 code2 code3 ibias vdd 0 spad_channel
 
-* the ripple rides on the source, behind the fixture's 0.5 ohm; it grows in over the first ns,
-* so that every run starts from the operating point of the run without ripple
-vsup vsupply vripple dc {vdd}
-bripple vripple 0 v={ripple}*sin(6.283185307*{freq}*time + {phase}*0.017453293)*min(time/1n, 1)
+* the ripple rides on the source, behind the fixture's 0.5 ohm
+vsup vsupply 0 dc {vdd} sin({vdd} {ripple} {freq} 0 0 {phase})
 rsup vsupply vdd 0.5
 iref vsupply ibias 50u
 
