@@ -4,14 +4,14 @@ ispad 0 an dc 0 ac {acmag} pwl(0 0 {t1} 0 {t1+0.5n} {p1} {t1+3.5n} {p1} {t1+4.5n
 cspad an 0 2p
 rspad an in 10
 cpad in 0 50f
-* the pad's ESD pair: the pad diodes of the kit's diodevdd_2kv and diodevss_2kv (the models and
-* areas of its ESD library); the substrate diode of each of those cells lies across the supply,
-* reverse biased, and stands here as its junction capacitance at 1.2 V, about 12 fF each. With
-* them in, ngspice stopped with "timestep too small" at fast edges of the channel and found no
-* operating point in some decks: their 4.76 ohm series resistance, divided by their area, leaves
-* a 0.02 ohm node
-desd_vdd in vdd diodevdd_mod area=35 pj=58.08
-desd_vss 0 in diodevss_mod area=35 pj=58.08
+* the pad's ESD pair, the kit's diodevdd_2kv and diodevss_2kv, as their junction capacitance:
+* 23 fF from the pin to vdd and 30 fF from the pin to vss at idle (their models, areas 35, at the
+* pin's 0.25 V; 53 to 52 fF in all as the pin rises to 0.7 V in a 10 mA event), and 23 fF across
+* the supply for the two cells' substrate diodes at 1.2 V. No bench takes the pin outside the
+* rails, so the diodes never conduct; with the diodes in, ngspice stopped with "timestep too
+* small" at fast edges of the channel, or found no operating point, in a few decks of each run
+cesd_vdd in vdd 23f
+cesd_vss in 0 30f
 csub vdd 0 23f
 
 * TDC input and routing

@@ -18,8 +18,8 @@ cspad an 0 2p
 rspad an in 10
 cpad in vss_channel 50f
 * the pad's ESD pair as in benches/fixture_spad.spice, on the channel's ground
-desd_vdd in vdd diodevdd_mod area=35 pj=58.08
-desd_vss vss_channel in diodevss_mod area=35 pj=58.08
+cesd_vdd in vdd 23f
+cesd_vss in vss_channel 30f
 csub vdd vss_channel 23f
 xtdc out_tdc out vdd 0 sg13g2_inv_1
 cout out 0 50f

@@ -253,7 +253,7 @@ for {set j 0} {$j < 16} {incr j 3} {
 
 set end_m [row 3.5 $yb_n2 0.5 1 {
     M1 sg13_lv_nmos 5 0.15 40
-    MR1 sg13_lv_nmos 3.5 0.13 1
+    MR1 sg13_lv_nmos 4 0.13 1
     M3 sg13_lv_nmos 5 0.13 16
     MXD sg13_lv_nmos 3.25 0.13 4
 }]
@@ -278,7 +278,7 @@ set ends [strip_ends M1 40 0.15]
 gate_strip [lindex $ends 0] [lindex $ends 1] [expr {$yb_n2 + 5.22}] 1
 set ends [strip_ends M3 16 0.13]
 gate_strip [lindex $ends 0] [lindex $ends 1] [expr {$yb_n2 + 5.22}] 1
-set pad_mr1 [expr {$yb_n2 + 3.72}]
+set pad_mr1 [expr {$yb_n2 + 4.22}]
 gate_strip [expr {$centre(MR1) - 0.15}] [expr {$centre(MR1) + 0.15}] $pad_mr1 1
 
 # MXD is a diode on x; its strip reaches over to M3's gate strip

@@ -136,12 +136,12 @@ C {lab_pin.sym} 2880 360 0 0 {name=p87 lab=vbp}
 C {lab_pin.sym} 2920 390 0 1 {name=p88 lab=o}
 C {lab_pin.sym} 2920 360 0 1 {name=p89 lab=vdd}
 T {load of M3, 20 x the bias diode} 3010 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 540 0 0 {name=MR1 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 540 0 0 {name=MR1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 510 0 1 {name=p90 lab=fb}
 C {lab_pin.sym} 2880 540 0 0 {name=p91 lab=vdd}
 C {lab_pin.sym} 2920 570 0 1 {name=p92 lab=in}
 C {lab_pin.sym} 2920 540 0 1 {name=p93 lab=vss}
-T {ohmic feedback resistor, 350 to 700 ohm with its gate at vdd} 3010 520 0 0 0.2 0.2 {}
+T {ohmic feedback resistor, about 300 to 600 ohm with its gate at vdd; 4 um, so that a 20 mV ground step (40 fC through the SPAD) fires nothing at ss_cold, and walk stays under 100 ps at ff, 1.08 V, 125 C} 3010 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 720 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 690 0 1 {name=p94 lab=fb}
 C {lab_pin.sym} 2900 750 0 1 {name=p95 lab=in}
