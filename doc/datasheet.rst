@@ -92,8 +92,8 @@ best-case passives).
 Electrical characteristics
 --------------------------
 
-Extracted layout, clean-clone CI run of commit 07ffa1c (`bash .ci/run`, which runs
-`signoff run` on every configuration), unless the row names another run. Rows marked
+Extracted layout, `make signoff` at commit d393f0f (which runs `signoff run` on every
+configuration), unless the row names another run. Rows marked
 (model bench) come from the AC and noise runs of the model bench in the `make sweep` run of
 commit 341db69, on the same extracted leaves.
 
@@ -108,16 +108,16 @@ commit 341db69, on the same extracted leaves.
      - ff_cold
    * - input impedance, DC to 500 MHz (ohm)
      - at most 40
-     - 27.2
-     - 32.7
-     - 26.4
-     - 23.0
+     - 25.8
+     - 29.8
+     - 28.1
+     - 21.5
    * - bandwidth, current to `sig`, 2 pF at the anode (GHz)
      - at least 1
-     - 1.61
-     - 1.10
-     - 1.34
-     - 2.01
+     - 1.57
+     - 1.08
+     - 1.38
+     - 1.90
    * - transimpedance to `sig` at 100 MHz, model bench (ohm)
      -
      - 625
@@ -126,27 +126,27 @@ commit 341db69, on the same extracted leaves.
      - 396
    * - shunt-loop phase margin (deg)
      - at least 50
-     - 57.1
-     - 73.2
-     - 59.3
-     - 52.6
+     - 57.7
+     - 67.0
+     - 55.4
+     - 55.4
    * - positive-loop gain, largest magnitude
      - at most 0.7
-     - 0.329
-     - 0.300
-     - 0.389
-     - 0.339
+     - 0.415
+     - 0.410
+     - 0.466
+     - 0.415
    * - threshold at code 0 above the idle level of `sig` (mV)
      - 32 to 48
-     - 39.5
-     - 45.0
-     - 42.2
+     - 39.4
+     - 44.9
+     - 42.1
      - 34.8
    * - largest code error, 16 codes, against (4 + code)/25 of the idle drop (mV)
      - at most 2
-     - 0.010
-     - 0.025
-     - 0.035
+     - 0.011
+     - 0.026
+     - 0.036
      - 0.010
    * - comparator delay, 10 mV overdrive, model bench (ps)
      -
@@ -154,24 +154,24 @@ commit 341db69, on the same extracted leaves.
      - 1,212
      - 1,196
      - 560
-   * - margin vth - sig after 50 mV supply steps in 1 ns (mV)
+   * - margin vth - sig after 50 mV supply steps in 1 ns, up and down, the worse (mV)
      - at least 10
-     - 21.8
-     - 27.6
-     - 18.3
-     - 19.5
+     - 31.9
+     - 30.5
+     - 18.8
+     - 28.5
    * - start-up, end of a 1 us supply ramp to idle (us)
      - at most 2
-     - 0.80
-     - 1.45
-     - 0.84
-     - 0.09
+     - 0.44
+     - 1.27
+     - 0.62
+     - 0.093
    * - delay shift of a 2 mA event 50 and 100 ns after a 10 mA event (ps)
      - at most 10
-     - 7.35
-     - 5.81
-     - 9.12
-     - 7.24
+     - 1.71
+     - 2.17
+     - 2.09
+     - 1.63
 
 .. image:: impedance.png
 
@@ -181,9 +181,10 @@ take the transimpedance to `sig` away, and a shallow peak near 5 MHz stands abov
 midband. The input impedance peaks at 44 to 52 ohm between 1.6 and 2.8 GHz over the corners,
 above the 500 MHz up to which the specification holds it under 40 ohm.
 
-Comparator offset sigma, untrimmed, is 5.28 mV over 30 mismatch samples at tt (limit 8 mV),
-and the spread of the code 0 threshold over the same samples is 2.35 mV (CI run of 07ffa1c,
-schematic mismatch on the extracted leaves). Every event of the
+Comparator offset sigma, untrimmed, is 4.41 mV over 30 mismatch samples at tt (limit 8 mV),
+and the spread of the code 0 threshold over the same samples is 3.51 mV (`make signoff` at
+d393f0f, the kit's mismatch models on the extracted leaves); the spread at other codes is given
+below, "Threshold spread by code". Every event of the
 channel transient at every corner and in every mismatch sample gives exactly one output edge.
 
 Timing characteristics
@@ -191,8 +192,7 @@ Timing characteristics
 
 The delay runs from the start of the avalanche current's ramp to the output's mid-rail
 crossing. At the lowest code, from the channel transient of the model bench (extracted layout,
-`make sweep` at commit 341db69); the walk row is that of the walk bench in the CI run of
-07ffa1c, which gives the same delays:
+`make signoff` at commit d393f0f); the walk row is that of the walk bench in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -205,22 +205,22 @@ crossing. At the lowest code, from the channel transient of the model bench (ext
      - ff_cold
    * - delay, 2 mA (ps)
      -
-     - 555.8
-     - 696.0
-     - 644.9
-     - 475.5
+     - 574.6
+     - 714.7
+     - 670.4
+     - 494.2
    * - delay, 10 mA (ps)
      -
-     - 474.1
-     - 611.2
-     - 578.5
-     - 392.3
+     - 490.6
+     - 626.3
+     - 601.6
+     - 408.9
    * - walk, 2 mA to 10 mA (ps)
      - at most 100 (stretch 50)
-     - 81.7
-     - 84.8
-     - 66.4
-     - 83.1
+     - 84.9
+     - 89.6
+     - 69.8
+     - 85.9
 
 Timing model
 ~~~~~~~~~~~~
@@ -627,8 +627,8 @@ Noise and jitter
 
 The jitter is an estimate, as ngspice's devices are silent in a transient: the noise of
 `sig - vth` from a .noise run, integrated from 10 MHz to 10 GHz, over the slope of
-`sig - vth` at its crossing in the transient. At the lowest code (extracted layout, CI run of
-07ffa1c, jitter bench; the larger of the 2 mA and 10 mA events):
+`sig - vth` at its crossing in the transient. At the lowest code (extracted layout, `make
+signoff` at d393f0f, jitter bench; the larger of the 2 mA and 10 mA events):
 
 .. list-table::
    :header-rows: 1
@@ -641,16 +641,16 @@ The jitter is an estimate, as ngspice's devices are silent in a transient: the n
      - ff_cold
    * - noise of sig - vth, 10 MHz to 10 GHz, model bench (mV rms)
      -
-     - 1.50
-     - 2.04
-     - 2.44
-     - 1.12
+     - 1.34
+     - 1.88
+     - 2.08
+     - 1.02
    * - jitter estimate, code 0 (ps rms)
      - at most 5 (stretch 2)
-     - 2.20
-     - 2.79
-     - 2.97
-     - 1.85
+     - 2.08
+     - 2.67
+     - 2.65
+     - 1.80
 
 The model gives the jitter at every code from the same noise over the slope of its own
 `sig - vth` waveform (model, `make sweep` at commit 341db69):
@@ -697,11 +697,225 @@ only for events that barely reach the threshold: 6 of the sweep's 704 events, al
 0.7 mA and codes 12 to 15, with 8.98 ps at ff_cold, code 13, 0.5 mA the largest. At code 0
 and 0.5 mA the model gives 3.4 to 4.7 ps over the corners.
 
+In a counting chip
+------------------
+
+Four benches run the channel as it lives beside TDCs and neighbours, at code 0 (extracted
+layout, `make signoff` at commit d393f0f). Each corner's column holds the figures of one run of
+the bench. The rows of the project that these figures miss at some corners stand in
+signoff/pending.
+
+Supply ripple (ripple bench): a 30 mV sine on vdd behind the fixture's 0.5 ohm, at four phases
+a quarter period apart, with a 2 mA event; the margin is the smallest `vth - sig` over the
+10 ns before the event, and the shift the largest change of the event's delay against the same
+event without ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - wrong edges, all runs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - margin at idle, 100 MHz (mV)
+     - at least 10
+     - 36.4
+     - 31.8
+     - 15.8
+     - 31.8
+   * - margin at idle, 300 MHz (mV)
+     - at least 10
+     - 36.1
+     - 31.3
+     - 15.6
+     - 31.0
+   * - margin at idle, 1 GHz (mV)
+     - at least 10
+     - 26.9
+     - 16.2
+     - -3.1
+     - 28.7
+   * - delay shift, 100 MHz (ps)
+     - at most 20
+     - 13.6
+     - 34.1
+     - 53.3
+     - 5.9
+   * - delay shift, 300 MHz (ps)
+     - at most 20
+     - 14.7
+     - 33.9
+     - 53.0
+     - 6.0
+   * - delay shift, 1 GHz (ps)
+     - at most 20
+     - 13.3
+     - 3.9
+     - 19.7
+     - 8.6
+
+No ripple fired the output, but at ss_cold a 1 GHz ripple takes `vth - sig` below zero between
+events, and at the slow corners the delay moves by 34 to 53 ps with the phase of a 100 or
+300 MHz ripple: at 1.08 V, `sig` follows vdd a few nanoseconds behind `vth`. Keep a TDC's
+ripple off the channel's vdd at the slow corners; smaller ripples were not simulated.
+
+Ground steps (ground bench): the channel's own vss steps down and back up in 1 ns at idle,
+while the SPAD's 2 pF, the supply source and the code drivers stay on the bench's ground. The
+figure is the largest step, in both directions, that fires nothing (a halving search from
+80 mV to 1.25 mV); the falling step always fires first, as it drives 2 pF times the step
+through the SPAD into the anode, which the channel cannot tell from an avalanche.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest vss step in 1 ns that fires nothing (mV)
+     - at least 20
+     - 43.75
+     - 30.0
+     - 22.5
+     - 61.25
+   * - smallest vth - sig after the rising step of that size (mV)
+     -
+     - 33.5
+     - 38.7
+     - 39.0
+     - 29.3
+
+This is the channel's ground-bounce tolerance: the ground of a channel, against its
+detector's, must move by less than 22.5 mV in 1 ns at code 0.
+
+Bursts (burst bench): twenty events 50 ns apart, 2 mA and 10 mA mixed. The drift is the
+largest change of the lowest threshold before an event against that before the first, and the
+recovery margin the smallest `vth - sig` after each event's own edge has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - wrong edges (one edge per event)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - threshold drift over the burst (mV)
+     - at most 4
+     - 1.14
+     - 4.31
+     - 5.47
+     - 2.17
+   * - recovery margin (mV)
+     - at least 20
+     - 29.0
+     - 27.9
+     - 21.8
+     - 23.6
+
+Quench spikes (spike bench): triangles of 100 ps up and 100 ps down at idle. Out of the anode,
+ten spikes of 1 to 10 mA, 20 ns apart; the figure is the largest that fires nothing. Into the
+anode, a halving search for the smallest spike that fires, given as its charge and as a share
+of the charge that the 2 mA ramp has delivered when `sig` crosses `vth`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest spike out of the anode that fires nothing (mA)
+     - at least 5
+     - 1
+     - 2
+     - 1
+     - 1
+   * - smallest firing spike into the anode (fC)
+     -
+     - 46.3
+     - 46.3
+     - 36.9
+     - 48.1
+   * - charge of the 2 mA ramp at its crossing (fC)
+     -
+     - 97.3
+     - 113.8
+     - 83.5
+     - 91.7
+   * - ratio of the two
+     - at least 0.5
+     - 0.476
+     - 0.406
+     - 0.442
+     - 0.525
+
+A spike of more than 1 mA out of the anode fires the channel at code 0: it drives the output
+stage into saturation, and the shunt loop's overshoot as it lets go lifts `sig` above `vth`.
+In the array, a neighbour's quench transient must reach the anode well under that.
+
+Threshold spread by code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold above the idle level of `sig` over 30 mismatch samples at tt, at codes 0, 7 and
+15 (`signoff sim signoff/spad_channel.toml channel --corner tt --samples 30 --at code=0,7,15`
+at commit d393f0f, the kit's mismatch models on the extracted leaves; one edge per event in all
+90 runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - nominal (mV)
+     - lowest and highest of 30 samples (mV)
+     - sigma (mV)
+     - sigma over nominal
+   * - 0
+     - 39.4
+     - 34.5 to 48.9
+     - 3.51
+     - 8.9 %
+   * - 7
+     - 108.4
+     - 94.8 to 134.5
+     - 9.71
+     - 9.0 %
+   * - 15
+     - 187.3
+     - 163.5 to 232.7
+     - 16.8
+     - 9.0 %
+
+The spread grows with the code as (4 + code)/4 times that of code 0 (2.77 and 4.79 times
+here, against 2.75 and 4.75): it is the spread of the idle drop of `sig`, of which every code
+is a fixed share, about 9 % rms from channel to channel at every code. The figure is `vth - sig`
+at idle and leaves out the comparator's offset (4.41 mV sigma at tt, above), which adds to the
+spread of the level at which the output fires, the same at every code.
+
 Power
 -----
 
-The idle power at tt is 6.86 mW (limit 8 mW), 5.7 mA from 1.2 V (extracted layout, CI run of
-07ffa1c, power bench). The input stage's sink is sized for 2 mA of it. The power row is
+The idle power at tt is 6.99 mW (limit 8 mW), 5.8 mA from 1.2 V (extracted layout, `make
+signoff` at d393f0f, power bench). The input stage's sink is sized for 2 mA of it. The power row is
 judged at tt alone, and the other corners were not run.
 
 Layout
@@ -709,13 +923,13 @@ Layout
 
 .. image:: spad_channel_layout.png
 
-The plot was drawn by `make layout-plot` at commit b978bf6, from the GDS that the layout
-scripts write; the layout has not changed since. Signal
+The plot was drawn by `make layout-plot` at commit d393f0f, from the GDS that the layout
+scripts write. Signal
 flows left to right: the anode pin and the input stage on the left, a column of five tracks,
 then the threshold generator at the bottom, the bias and the comparator above it and the
 output stage at the top right. vdd runs along the top on metal4 and vss along the bottom on
 metal2. DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every
-leaf and for the top. The areas are those of the CI run of 07ffa1c.
+leaf and for the top. The areas are those of `make signoff` at d393f0f.
 
 .. list-table::
    :header-rows: 1
@@ -769,7 +983,7 @@ Application notes
 SPAD connection
    Bond the SPAD's anode to `in` with the shortest wire, and bias its cathode at the
    breakdown voltage plus the excess bias from a supply of its own. The pin idles at about
-   0.28 V (see Pins) and sinks the avalanche current. The rows of the specification hold with
+   0.25 V (see Pins) and sinks the avalanche current. The rows of the specification hold with
    2 pF of anode capacitance and 10 ohm in series; more capacitance is expected to lower the
    bandwidth and add to the delay, and was not simulated. The channel does not quench the
    diode: the quench and recharge circuit belongs on the cathode side. A clamp inside the
@@ -778,12 +992,14 @@ SPAD connection
 Bias current
    Feed 50 uA into `ibias` from the chip's reference. Every bias of the channel is a copy of
    it, so an error in it is expected to move the idle drop of `sig`, and with it every
-   threshold in proportion, while each code stays the same share of that drop. Other bias
-   currents than 50 uA were not simulated.
+   threshold in proportion, while each code stays the same share of that drop. With ibias
+   5 % high and 5 % low at ss_hot, every event gives one edge and the comparator's tails stay
+   67.5 and 90.8 mV above saturation (`signoff run signoff/spad_channel_margins.toml` in `make
+   signoff` at d393f0f, extracted); other bias currents were not simulated.
 
 Choice of code
-   Code 0 sits 39.5 mV above the idle level of `sig` at tt (CI run of 07ffa1c, channel
-   bench), and each code adds 9.9 mV (CI run of b21c78a, codes bench). Code 0 gives the shortest delay and the least walk, while the
+   Code 0 sits 39.4 mV above the idle level of `sig` at tt, and each code adds at least
+   9.85 mV (`make signoff` at d393f0f, channel and codes benches, extracted). Code 0 gives the shortest delay and the least walk, while the
    model's jitter is least near code 7 and largest at code 15. A higher code rejects small
    disturbances such as quench crosstalk from a neighbour, at the cost of a longer delay and
    more walk: the model's tables above give the price at each peak current. Change the code
@@ -793,14 +1009,15 @@ Choice of code
 Count rate
    The hold switch and the frozen servos keep an event from moving the threshold. A 2 mA
    event 50 or 100 ns after a 10 mA event is timed within 10 ps of a lone one at every corner
-   (9.12 ps at ss_cold, CI run of 07ffa1c), and every event 30 ns after a 10 mA event still
-   gives one edge.
+   (2.17 ps at ss_hot, `make signoff` at d393f0f, rate bench, extracted), and every event
+   30 ns after a 10 mA event still gives one edge. Bursts: see "In a counting chip".
 
 Supply
-   Decouple vdd close to the channel. `sig` and `vth` move together when the supply moves: a
-   50 mV step of vdd in 1 ns leaves at least 18.3 mV of margin at every corner and gives no
-   false edge. After power-up the channel settles within 1.45 us of the end of a 1 us ramp
-   (both from the CI run of 07ffa1c).
+   Decouple vdd close to the channel. `sig` and `vth` move together when the supply steps: a
+   50 mV step of vdd in 1 ns, up or down, leaves at least 18.8 mV of margin at every corner
+   and gives no false edge. After power-up the channel settles within 1.27 us of the end of a
+   1 us ramp (both from `make signoff` at d393f0f, extracted). A ripple inside the signal band
+   is another matter at the slow corners: see "In a counting chip".
 
 Records of the long sweeps
 --------------------------

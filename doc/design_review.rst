@@ -61,7 +61,9 @@ First review
      - AC-coupled positive loop; the loop bench reports the larger of both conditions and a
        closed-loop step.
      - positive_loop_gain row: 0.03 to 0.15 (ss_hot, shunt open); shunt phase margin 56 to
-       74 deg; `step_overshoot_pct` 3 to 16 %; startup row 0.30 to 0.82 us. Closed.
+       74 deg; `step_overshoot_pct` 3 to 16 %; startup row 0.30 to 0.82 us on the schematic of
+       the plan; on the drawn channel 0.093 to 1.27 us (``make signoff`` at d393f0f,
+       extracted). Closed.
    * - D7
      - The walk budget left no share for the comparator.
      - medium
@@ -116,7 +118,9 @@ Second review
      - The case held: 5.6 us to settle at ss_cold. Filter capacitors of the threshold
        generator tied to vdd, level-shift trim that starts at its largest shift, and a weak
        always-on path beside each servo's hold switch.
-     - startup row: 0.30 to 0.82 us. ``make stress``: 16 runs (four corners, comparator offset
+     - startup row: 0.30 to 0.82 us on the schematic of the plan; on the drawn channel 0.44,
+       1.27, 0.62 and 0.093 us at tt, ss_hot, ss_cold and ff_cold (``make signoff`` at
+       d393f0f, extracted). ``make stress``: 16 runs (four corners, comparator offset
        of -14 and +14 mV, about 3 sigma, both servo integrators preset to vss and to vdd),
        each settled with `out` low within 1.02 us. Closed.
    * - R2
@@ -143,7 +147,8 @@ Second review
 Both servos of the input stage are feedback amplifiers too. Each is a single integrator (CT
 for the level shift, CT2 for the balance) around a loop whose other poles lie far above its
 unity crossing, and their stability is shown by settled steps rather than a margin: the
-startup row settles `sig` and `vth` within 5 mV in 0.30 to 0.82 us after the supply ramp, and
+startup row settles `sig` and `vth` within 5 mV in 0.30 to 0.82 us after the supply ramp (on
+the drawn channel in 0.093 to 1.27 us), and
 the stress runs above settle from either rail of both integrators.
 
 First channel
@@ -486,3 +491,197 @@ block run. The last column's figures are from the model bench on the extracted l
      - None: the locked row is at code 0. The checkpoints are recorded in the datasheet.
      - checkpoints at tt and ss_hot: at most 2.4 % at code 0, 4.0 % at code 7, 10.0 % at
        code 15, the model short at each.
+
+Drawn channel
+-------------
+
+The drawn channel, with every row met at the four CI corners on its extracted leaves, was run
+as it will live in a counting chip: a TDC's ripple on the supply, a ground that moves, events
+in bursts and a neighbour's quench spikes. Each finding has project rows in
+signoff/spad_channel.toml at every CI corner, or in signoff/spad_channel_margins.toml at the
+corners outside the four. Unless the run column says otherwise, the figures now come from
+``make signoff`` at commit d393f0f (every configuration in signoff/, 14 minutes on 8 cores),
+on the extracted leaves, in the order tt, ss_hot, ss_cold, ff_cold. The rows that stay unmet
+are listed in signoff/pending with these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run and figure now
+   * - F9
+     - A 30 mV sine on vdd at 500 MHz moved `sig` by 101 mV peak to peak at ss_cold while
+       `vth` followed its filter: `vth - sig` at idle fell to -23 mV and the delay of a 2 mA
+       event moved by up to 150 ps.
+     - high
+     - M4 of the positive loop is an NMOS steering part of a cascoded PMOS source away from
+       R4, so that `y` no longer follows vdd; all three plates of the threshold filter go to
+       vdd (design notes, "Positive loop driven against the supply", "Threshold filter split
+       after the supply fix"). At the slow corners `sig` still follows vdd a few ns behind
+       `vth`; unmet there after three attempts (below).
+     - ripple bench (100 MHz, 300 MHz, 1 GHz, four phases each): no wrong edge at any corner;
+       margin_min_mv 26.9, 16.2, -3.1, 28.7 (row at least 10); ripple_shift_ps 14.7, 34.1,
+       53.3, 8.6 (row at most 20); halving the steps moves the shift by less than 0.2 % (table
+       below). Open at ss_hot and ss_cold.
+   * - F10
+     - A falling step of 30 mV in 1 ns on the channel's vss pushed about 60 fC through the
+       SPAD's 2 pF into the input, and fired at ss_hot.
+     - high
+     - No circuit can tell that charge from signal, so the figure is the channel's ground
+       tolerance, which the array's grounds must respect. Without the SPAD's charge (its 2 pF
+       on the channel's vss) no step up to 80 mV fires at ss_cold. What a step may be is the
+       current threshold at code 0 times 1 ns over 2 pF, and the transimpedance at ss_cold is
+       twice that at tt: MR1 is now 4 um wide instead of 3.5 um (design notes, "Ground step
+       at the slow and cold corner").
+     - ground bench: vss_step_max_mv 43.75, 30.0, 22.5, 61.25 (row at least 20), always the
+       falling step. Closed.
+   * - F11
+     - Ten 10 mA events 50 ns apart moved the lowest threshold by 11 mV at tt and 33 mV at
+       ss_hot; after a 10 mA event `sig` came within 9 mV of firing.
+     - high
+     - The weak paths across the servo holds are gone, and the hold window is timed by a
+       resistor and a gate capacitor, with `freeze` switching in 0.25 ns (design notes,
+       "Weak paths across the servo holds", "Hold window set by a weak current"). The servos'
+       references, kicked by each 10 mA event, still come back over 50 to 100 ns; unmet at
+       ss_hot and ss_cold after three attempts (below).
+     - burst bench (twenty events 50 ns apart, 2 mA and 10 mA mixed): one edge per event at
+       every corner; burst_drift_mv 1.14, 4.31, 5.47, 2.17 (row at most 4);
+       recovery_margin_mv 29.0, 27.9, 21.8, 23.6 (row at least 20). Open at ss_hot and
+       ss_cold.
+   * - F12
+     - A triangle of 100 ps up and 100 ps down drawing 2 mA out of the anode fired at tt; into
+       the anode, 0.41 mA (0.44 of the 2 mA ramp's charge at its crossing) fired at code 0.
+     - high
+     - A spike out of the anode drives the output stage into saturation, and the shunt loop's
+       overshoot as it lets go (about 17 % of `a`, 0.8 ns later) lifts `sig` above `vth`. Not
+       mended after three attempts on each figure (below); MR1 at 4 um raised spike_in from
+       0.365 to 0.406 at ss_hot and its largest value from 0.483 to 0.525.
+     - spike bench: spike_out_max_ma 1, 2, 1, 1 (row at least 5); spike_in_ratio 0.476,
+       0.406, 0.442, 0.525 (row at least 0.5), firing charge 46.3, 46.3, 36.9, 48.1 fC. Open.
+   * - F13
+     - The supply bench ran one direction at each corner; stepping from 1.13 V down to 1.08 V
+       at ss_cold left 12.9 mV of margin.
+     - medium
+     - The supply bench steps up and down at every corner, from vdd - 50 mV or vdd + 50 mV
+       where vdd sits at a limit, and the rows take the worse.
+     - supply bench: no wrong edge; margin up 36.1, 32.9, 18.8, 32.5 mV and down 31.9,
+       30.5, 23.9, 28.5 mV (row at least 10). Closed.
+   * - F14
+     - The comparator's tail margin was judged with no mismatch; the spread of the idle level
+       of `sig` took it to about 20 mV at ss_hot.
+     - medium
+     - Input pair fingers 4 um instead of 3 um, so that the first tail keeps its headroom
+       over the spread; the second pair 16 um a side (design notes, "Second comparator tail
+       with the bias 5 % high").
+     - headroom bench, 30 mismatch samples at ss_hot: smallest tail margin 51.5 mV (row at
+       least 50 in every sample); offset bench with no mismatch: 219, 81.1, 114, 342 mV.
+       Closed.
+   * - F15
+     - The planted capacitor fault was caught through a layout open of the gate wire, not
+       through its effect, and the row that it named passed.
+     - medium
+     - `pg` climbs to M1's gate on a wire of its own; the fault (CG1 typed 2.4 um) names the
+       two locked rows that its effect fails, and the margin measure prints a loop with no
+       margin as a negative margin instead of stopping (design notes, "Gate wire through the
+       gate capacitor", "Planted fault voided by its own margin measure").
+     - faults check: positive_loop_gain 1.00 to 1.32 with the fault (at most 0.7),
+       shunt_phase_margin -185 to -154 deg (at least 50), at all four corners; caught. Closed.
+   * - F16
+     - At ff, 1.08 V and 125 C M1 left saturation: positive-loop gain 0.212, walk 96.6 ps.
+       The bias splitter's tolerance had no run.
+     - medium
+     - M1 is 0.15 um long (design notes, "Input device at the edge of saturation");
+       signoff/spad_channel_margins.toml runs that crossing and ss_hot with ibias 5 % high
+       and low.
+     - ``signoff run signoff/spad_channel_margins.toml`` (in ``make signoff``):
+       positive_gain_closed 0.271 (row at least 0.25) and walk 95.7 ps (at most 100) at
+       ff_low_hot; at ss_hot with ibias 5 % high and low, no wrong edge and tail margin 67.5
+       and 90.8 mV (at least 50). Closed.
+   * - F17
+     - Start-up compared the channel only with its own later state; the phase-margin measure
+       read the wrapped phase; the offset bench modelled `sig`'s source and the filter with
+       plain R and C; the review quoted start-up figures of the schematic; the threshold's
+       spread was given at code 0 only.
+     - low
+     - The startup_threshold row checks the final `vth - sig` against 32 to 48 mV; the
+       margin measure unwraps the phase and prints a margin outside 0 to 180 deg as a
+       negative figure (tests/test_measure.py, crossings at -190 and +190 deg); the offset
+       bench takes both from the comparator fixture's kit parts; the datasheet gives the
+       spread at codes 0, 7 and 15.
+     - startup bench: settle_us 0.44, 1.27, 0.62, 0.093 (row at most 2); threshold_end_mv
+       39.4, 44.9, 42.1, 34.8 (row 32 to 48). Spread: doc/datasheet.rst, "Threshold spread
+       by code". Closed.
+
+Convergence of the ripple shift (F9). The ripple bench at tt and ss_cold on the extracted
+leaves with its breakpoint grid at 4 ps instead of 8 ps and every largest step halved (50 ps,
+and a fortieth of the ripple's period), run in ngspice outside CI against the decks of the
+run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ripple_shift_ps, as in CI
+     - with the steps halved
+     - delay_ps, as in CI
+     - with the steps halved
+   * - tt
+     - 14.66
+     - 14.64
+     - 574.61
+     - 574.65
+   * - ss_cold
+     - 53.34
+     - 53.27
+     - 670.42
+     - 670.50
+
+The shift moves by 0.09 % at tt and 0.14 % at ss_cold, and the delay by 0.01 %. Of the
+figures that the row does not judge, the shift at 1 GHz at ss_cold moves from 19.70 to 20.59 ps
+and the idle margin from 26.90 to 27.27 mV at tt and from -3.10 to -2.95 mV at ss_cold.
+
+Records of the attempts on the rows that stay open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ripple_margin and ripple_shift (F9). A supply ripple reaches `sig` through the output stage's
+load and, against it, through the anode and the gate of M1; `vth` follows through its filter
+plates. At the slow corners `sig` follows vdd a few ns late, through the load references of x
+and the headroom of its cascode, so `vth - sig` swings with the ripple.
+
+1. M4 steered from vss instead of a PMOS on vdd: at tt on the extraction the margin went from
+   -26 mV to above the row, and the shift from 141 ps to 28.6 ps on the schematic (design
+   notes, "Positive loop driven against the supply").
+2. The third filter plate C2B to vdd: 18.7 ps at tt, 32 ps at ss_hot, 52 ps and -6.7 mV at
+   ss_cold (schematic); adopted.
+3. A stronger load reference for x (M2A 1000 um by 0.4 um, M2B 80 um by 0.6 um): 44.9 ps and
+   -5.5 mV at ss_cold, 31.9 ps at ss_hot (schematic); not adopted, as it leaves both rows
+   unmet for several times the load's area.
+
+burst_drift (F11).
+
+1. The weak paths across the servo holds removed: 37.9 to 18.6 mV at ss_hot (schematic).
+2. The hold window timed by a 64 kohm rppd and the gate of M90, `freeze` from one gate and a
+   driver; adopted (design notes, "Hold window set by a weak current").
+3. The references vl and vc of the input stage two and four times as strong: 4.1 to 4.2 mV at
+   ss_hot and 5.5 mV at ss_cold (schematic), with a smaller recovery margin; not adopted.
+
+spike_out (F12).
+
+1. M4 biased off centre, so that an overload leaves less kick on the gate of M1: the
+   positive loop's gain fell under its row.
+2. R4 varied: 1 to 3 mA.
+3. C4 22 um or C1 5 um: 1 mA for each (schematic, tt); the bandwidth at ss_hot 1.149 and
+   1.153 GHz.
+
+spike_in (F12).
+
+1. M4 steered from vss and the weak paths removed: 0.40 to 0.43 (extracted, tt).
+2. An rppd in series with each comparator input: 0.70 to 0.76 at tt and 0.55 to 0.59 at
+   ss_hot on the schematic, 16 % lower on the extraction; not adopted, since it puts a pole
+   near 1.5 GHz behind the comparator's input, where the bandwidth row does not see it.
+3. C4 22 um: 0.501 against 0.488 at tt (schematic); not adopted, as the other corners stay
+   under 0.5.
