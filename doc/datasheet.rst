@@ -45,8 +45,8 @@ Pins
      - function
    * - in
      - input
-     - SPAD anode; sinks the avalanche current and idles at 0.28 V at tt (operating point
-       of the loops bench's deck on the extracted leaves, run outside CI)
+     - SPAD anode; sinks the avalanche current and idles at 0.25 V at tt (channel bench at
+       idle, `make signoff` at d393f0f, extracted leaves)
    * - out
      - output
      - rises when the avalanche current crosses the threshold; drives one TDC input
@@ -76,7 +76,8 @@ Operating conditions
    * - bias current into ibias
      - 50 uA
    * - SPAD at the anode pin
-     - 2 pF to ground, 10 ohm in series, the pad's ESD diode pair and 50 fF
+     - 2 pF to ground, 10 ohm in series, 50 fF of pad, and the pad's ESD diode pair as its
+       junction capacitance (23 fF to vdd, 30 fF to vss, and 23 fF across the supply)
    * - avalanche current
      - rises in 500 ps to its peak, holds 3 ns, falls in 1 ns; 2 mA and 10 mA peaks in
        the specification's rows, 0.5 to 20 mA in the model

@@ -240,7 +240,7 @@ mismatch runs and the planted faults:
 Runs too long for CI, whose figures are recorded in doc/design_review.rst: `make crossings`
 (eight benches at three more corners) and `make stress` (start-up from forced offsets and
 preset servo integrators). `make sweep` (the timing model over every code, peak current and
-corner, about 16 minutes on 8 cores) is recorded in doc/datasheet.rst, and `make plots` draws
+corner; 16 minutes on 8 cores at 341db69) is recorded in doc/datasheet.rst, and `make plots` draws
 the datasheet's plots from it.
 
 Both commands set up what they need on a fresh machine that has the tools above. `bash .ci/run`
