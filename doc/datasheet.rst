@@ -223,6 +223,11 @@ crossing. At the lowest code, from the channel transient of the model bench (ext
      - 69.8
      - 85.9
 
+At fast process and 125 C the walk is 95.7 ps at 1.08 V (typical passives), and 101.5 and
+104.1 ps at 1.2 and 1.32 V (best-case passives), over its limit at those two supplies
+(`signoff run signoff/spad_channel_margins.toml`, extracted layout, leaves of d393f0f); the row
+is open in signoff/pending.
+
 Timing model
 ~~~~~~~~~~~~
 

@@ -441,8 +441,8 @@ bears only on supply steps and the start-up, and none of these benches steps the
 Every row of the specification holds at the three crossings. The lowest threshold stays
 within 32 to 48 mV (F4). The project's positive-loop row (at least 0.25 at the CI corners)
 reads 0.212 at ff_low_hot, where the gate step is also the smallest (-1.8 mV); Zin (28.9 ohm)
-and the bandwidth (1.12 GHz) still hold there. The walk at ff_low_hot, 96.6 ps, is
-the closest to its limit of 100 ps of any corner.
+and the bandwidth (1.12 GHz) still hold there. The walk at ff_low_hot is 96.6 ps;
+at the same process and temperature it is larger at 1.2 and 1.32 V (F18).
 
 Cause of the low positive-loop gain at ff_low_hot, read from the operating point of the loops
 bench's deck at tt and at ff_low_hot with the schematic input stage in place of the extracted
@@ -615,6 +615,11 @@ are listed in signoff/pending with these figures.
      - startup bench: settle_us 0.44, 1.27, 0.62, 0.093 (row at most 2); threshold_end_mv
        39.4, 44.9, 42.1, 34.8 (row 32 to 48). Spread: doc/datasheet.rst, "Threshold spread
        by code". Closed.
+   * - F18
+     - Walk over 100 ps at ff, 125 C, 1.2 and 1.32 V.
+     - medium
+     - None after four attempts (design notes, "Walk at fast process and high temperature").
+     - spad_channel_margins: walk 95.7, 101.5, 104.1 ps at 1.08, 1.2, 1.32 V. Open.
 
 Convergence of the ripple shift (F9). The ripple bench at tt and ss_cold on the extracted
 leaves with its breakpoint grid at 4 ps instead of 8 ps and every largest step halved (50 ps,

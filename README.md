@@ -33,10 +33,13 @@ The channel is drawn in Magic (layout/, one script a cell) and every row below i
 the extraction, at the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 125 C, worst-case passives),
 ss_cold (1.08 V, -40 C, worst-case passives) and ff_cold (1.32 V, -40 C, best-case passives).
 Every figure in the tables comes from `make signoff` (which runs `signoff run signoff/NAME.toml`
-on every configuration at once) at commit d393f0f, on the extracted leaves; the run took 14
-minutes on 8 cores and gave SIGNOFF PASS for the five leaves and for
-spad_channel_margins, OPEN for spad_channel_top (the area goal) and FAIL for spad_channel, whose
-failed rows are the five of signoff/pending. `bash .ci/run` on a clean clone of a8caf79, with
+on every configuration at once) at commit d393f0f, on the extracted leaves, except the walk
+at ff, 125 C, 1.2 and 1.32 V (below); the run took 14 minutes on 8 cores and gave SIGNOFF PASS
+for the five leaves and for spad_channel_margins (which then had no corner at 1.2 or 1.32 V
+and 125 C), OPEN for spad_channel_top (the area goal) and FAIL for spad_channel, whose failed
+rows are five of signoff/pending. With those two corners, `signoff run
+signoff/spad_channel_margins.toml` on the same leaves gives SIGNOFF OPEN, its walk row open in
+signoff/pending. `bash .ci/run` on a clean clone of a8caf79, with
 an empty HOME, gave the same figures in 15 minutes and exited 0 (the five rows open, as
 pending). The configurations:
 
@@ -45,8 +48,9 @@ pending). The configurations:
   `make wire-loads` from the extraction of the drawn top). This configuration is of kind
   models; its run prints "on the schematic" and names its netlists "schematic", but the
   netlists that it simulates are the Magic extractions in its run folder's netlists/.
-- spad_channel_margins: the same channel at corners outside the four: ff at 1.08 V and 125 C
-  (ff_low_hot), and ss_hot with ibias 5 % high and 5 % low, the tolerance of the array's bias
+- spad_channel_margins: the same channel at corners outside the four: ff at 125 C at 1.08 V
+  (ff_low_hot, typical passives), 1.2 V (ff_mid_hot) and 1.32 V (ff_high_hot, both best-case
+  passives), and ss_hot with ibias 5 % high and 5 % low, the tolerance of the array's bias
   splitter.
 - spad_channel_top: the drawn top cell, DRC and LVS of it and every leaf, and the channel's
   function on its flat extraction.
@@ -103,12 +107,16 @@ Rows of the project, in signoff/spad_channel.toml (all extracted):
 | largest spike out of the anode that fires nothing (mA) | at least 5 | 1 | 2 | 1 | 1 | missed |
 | firing charge of a spike into the anode over the ramp's | at least 0.5 | 0.476 | 0.406 | 0.442 | 0.525 | missed at tt, ss_hot, ss_cold |
 
-Rows of the corners outside the four, in signoff/spad_channel_margins.toml (all extracted):
+Rows of the corners outside the four, in signoff/spad_channel_margins.toml (all extracted; the
+walk at 1.2 and 1.32 V from `signoff run signoff/spad_channel_margins.toml` on the same leaves,
+which are unchanged since d393f0f, and the other figures from `make signoff` at d393f0f):
 
 | row | limit | corner | figure | status |
 |---|---|---|---|---|
 | positive-loop gain, real part, shunt loop closed | at least 0.25 | ff, 1.08 V, 125 C | 0.271 | met |
 | walk, 2 mA to 10 mA (ps) | at most 100 | ff, 1.08 V, 125 C | 95.7 | met |
+| walk, 2 mA to 10 mA (ps) | at most 100 | ff, 1.2 V, 125 C | 101.5 | missed |
+| walk, 2 mA to 10 mA (ps) | at most 100 | ff, 1.32 V, 125 C | 104.1 | missed |
 | edges wrong, code 0 | 0 | ss_hot, ibias 5 % high / low | 0 / 0 | met |
 | comparator tail margin above saturation (mV) | at least 50 | ss_hot, ibias 5 % high / low | 67.5 / 90.8 | met |
 
@@ -128,9 +136,10 @@ Rows of the leaves, each in its own configuration, and of the drawn top (all ext
 | top: edges wrong, code 0, flat extraction of the drawn top | 0 | 0 | 0 | 0 | 0 | met |
 
 DRC (the kit's KLayout deck) has no error and LVS (Magic and Netgen) matches for every leaf and
-for the top. A stretch row is printed and gates nothing. The five missed rows stand in
+for the top. A stretch row is printed and gates nothing. The six missed rows stand in
 signoff/pending with these figures; doc/design_review.rst ("Drawn channel") records three
-attempts on each.
+attempts on each of the five of spad_channel, and doc/design_notes.rst ("Walk at fast process
+and high temperature (open)") four on the walk at ff and 125 C.
 
 The planted faults, each a patch that the faults check applies to a copy (in the same run):
 a via left out in the top cell (tests/faults/vbg_via_missing.patch) is caught by LVS; the
