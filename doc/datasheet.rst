@@ -94,9 +94,12 @@ Electrical characteristics
 --------------------------
 
 Extracted layout, `make signoff` at commit d393f0f (which runs `signoff run` on every
-configuration), unless the row names another run. Rows marked
-(model bench) come from the AC and noise runs of the model bench in the `make sweep` run of
-commit 341db69, on the same extracted leaves.
+configuration), unless the row names another run. The row marked (model bench) comes from the
+model bench in the `make sweep` run of commit 341db69, on the leaves as they were then, before the later changes of the input stage (M4 steered from
+vss, M1 0.15 um long, MR1 4 um wide), the threshold generator (the hold window, the third
+filter plate) and the comparator (4 um pair fingers, a 16 um second pair), and does not describe the
+leaves of d393f0f. The transimpedance to `sig` of the leaves of d393f0f is given by no run in
+this datasheet; the bandwidth row's bench gives only its 3 dB frequency.
 
 .. list-table::
    :header-rows: 1
@@ -119,12 +122,6 @@ commit 341db69, on the same extracted leaves.
      - 1.08
      - 1.38
      - 1.90
-   * - transimpedance to `sig` at 100 MHz, model bench (ohm)
-     -
-     - 625
-     - 1,090
-     - 1,441
-     - 396
    * - shunt-loop phase margin (deg)
      - at least 50
      - 57.7
@@ -177,7 +174,10 @@ commit 341db69, on the same extracted leaves.
 .. image:: impedance.png
 
 The transimpedance and the input impedance against frequency come from the AC run of the
-model bench (extracted layout, `make sweep` at commit 341db69). Below a few MHz the servos
+model bench (extracted layout, `make sweep` at commit 341db69), on the leaves as they were then, before the later changes of the input stage (M4 steered from
+vss, M1 0.15 um long, MR1 4 um wide), the threshold generator (the hold window, the third
+filter plate) and the comparator (4 um pair fingers, a 16 um second pair); the plot
+and this paragraph do not describe the leaves of d393f0f. Below a few MHz the servos
 take the transimpedance to `sig` away, and a shallow peak near 5 MHz stands above the
 midband. The input impedance peaks at 44 to 52 ohm between 1.6 and 2.8 GHz over the corners,
 above the 500 MHz up to which the specification holds it under 40 ohm.
@@ -231,9 +231,17 @@ is open in signoff/pending.
 Timing model
 ~~~~~~~~~~~~
 
-The timing model (model/spad_timing, Python with numpy and scipy) gives the delay, walk and
-jitter for any code from 0 to 15, any peak current and any corner without a channel
-transient. Its parameters come from block runs on the extracted leaves at the same corner,
+The timing model (model/spad_timing, Python with numpy and scipy) computes the delay, walk
+and jitter at any code, peak current and corner without a channel transient, but it is held to
+the transistors only at code 0 and 2 mA, by the model rows below, and at the checkpoints at
+codes 0, 7 and 15 with 2 and 10 mA further down. Away from them it reads short at high codes
+and small currents, and it gives edges that the channel does not make. With the avalanche
+shape below and a 0.5 mA peak, the channel gives no output edge at codes 13 to 15 at tt and at
+codes 11 to 15 at ff_cold, and where it fires its delay is 1,168 ps at tt, code 11 and
+1,857 ps at ss_hot, code 15, against the model tables' 967.5 and 1,253.1 ps (ngspice runs of
+the walk bench's deck with a 0.5 mA event, on the extracted leaves of d393f0f, outside CI;
+codes 11 to 15 were run at tt, ss_hot and ff_cold). The tables by code below come from the
+leaves as they were at commit 341db69 (see "Electrical characteristics"). Its parameters come from block runs on the extracted leaves at the same corner,
 made by the model bench (`model` in signoff/spad_channel.toml): the channel's AC response and
 .noise at code 0 with its operating point (benches/model/channel.sp), the output stage's DC
 transfer with its loads (benches/model/output_stage.sp), and the comparator alone on ten steps
@@ -273,8 +281,9 @@ far too much overdrive after the crossing. The model therefore takes its linear 
 `a` and follows the output stage's own transfer curve from there.
 
 The model bench holds the model to a channel transient at the same corner, code 0, with a
-2 mA and a 10 mA event. Model bench in `make sweep` at commit 341db69 (extracted layout); the
-CI run of 07ffa1c gave the same figures for the three model rows:
+2 mA and a 10 mA event. Model bench in `make sweep` at commit 341db69 (extracted layout, the
+leaves as they were then); the CI run of 07ffa1c gave the same figures for the three model
+rows. The model rows on the leaves of d393f0f are in the README ("Timing model"):
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +352,8 @@ CI run of 07ffa1c gave the same figures for the three model rows:
 The model's walk is 4 to 7 ps larger than the transistors' at every corner, because its
 delay at 10 mA is 7 to 11 ps short.
 
-Delay against code and peak current, model, tt (ps), from `make sweep` at commit 341db69:
+Delay against code and peak current, model, tt (ps), from `make sweep` at commit 341db69 (the
+leaves as they were then); at 0.5 mA and code 15 the channel gives no edge:
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +394,7 @@ Delay against code and peak current, model, tt (ps), from `make sweep` at commit
      - 588.4
      - 561.1
    * - 15
-     - 1205.6
+     - no edge on transistors
      - 912.8
      - 802.1
      - 720.6
@@ -441,7 +451,8 @@ The same at ss_hot, the slowest corner:
 
 .. image:: delay_walk.png
 
-Walk from 2 mA to 10 mA against code, model (ps):
+Walk from 2 mA to 10 mA against code, model, `make sweep` at commit 341db69 (the leaves as they
+were then) (ps):
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +551,7 @@ as 105.0 and 140.6 ps at tt and 107.7 and 138.4 ps at ss_hot, so the model reads
 code 15, where its delay error is largest.
 
 Checkpoints of the model against channel transients (extracted layout, walk bench with
-`--at code=0,7,15` in `make sweep` at commit 341db69):
+`--at code=0,7,15` in `make sweep` at commit 341db69, the leaves as they were then):
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +670,7 @@ signoff` at d393f0f, jitter bench; the larger of the 2 mA and 10 mA events):
      - 1.80
 
 The model gives the jitter at every code from the same noise over the slope of its own
-`sig - vth` waveform (model, `make sweep` at commit 341db69):
+`sig - vth` waveform (model, `make sweep` at commit 341db69, the leaves as they were then):
 
 .. list-table::
    :header-rows: 1
@@ -698,10 +709,10 @@ The model gives the jitter at every code from the same noise over the slope of i
 .. image:: jitter.png
 
 The jitter is least near code 7, where the crossing falls on the steepest part of the
-`sig` waveform, and largest at code 15, where it falls on the compressed top. It passes 5 ps
-only for events that barely reach the threshold: 6 of the sweep's 704 events, all at 0.5 or
-0.7 mA and codes 12 to 15, with 8.98 ps at ff_cold, code 13, 0.5 mA the largest. At code 0
-and 0.5 mA the model gives 3.4 to 4.7 ps over the corners.
+`sig` waveform, and largest at code 15, where it falls on the compressed top. In the sweep it
+passes 5 ps only at 0.5 and 0.7 mA and codes 12 to 15, where the channel gives no edge at all
+at 0.5 mA at codes 13 to 15 at tt and 11 to 15 at ff_cold (see "Timing model"). At code 0 and
+0.5 mA the model gives 3.4 to 4.7 ps over the corners.
 
 In a counting chip
 ------------------
@@ -773,11 +784,12 @@ events, and at the slow corners the delay moves by 34 to 53 ps with the phase of
 300 MHz ripple: at 1.08 V, `sig` follows vdd a few nanoseconds behind `vth`. Keep a TDC's
 ripple off the channel's vdd at the slow corners; smaller ripples were not simulated.
 
-Ground steps (ground bench): the channel's own vss steps down and back up in 1 ns at idle,
-while the SPAD's 2 pF, the supply source and the code drivers stay on the bench's ground. The
-figure is the largest step, in both directions, that fires nothing (a halving search from
-80 mV to 1.25 mV); the falling step always fires first, as it drives 2 pF times the step
-through the SPAD into the anode, which the channel cannot tell from an avalanche.
+Ground steps (ground bench): the channel's own vss steps down in 1 ns at idle, holds for
+20 ns and steps back up in 1 ns, while the SPAD's 2 pF, the supply source and the code drivers
+stay on the bench's ground. The figure is the largest step of that order and hold that fires
+nothing (a halving search from 80 mV to 1.25 mV); in that order the falling step fires first,
+as it drives 2 pF times the step through the SPAD into the anode, which the channel cannot tell
+from an avalanche.
 
 .. list-table::
    :header-rows: 1
@@ -801,8 +813,11 @@ through the SPAD into the anode, which the channel cannot tell from an avalanche
      - 39.0
      - 29.3
 
-This is the channel's ground-bounce tolerance: the ground of a channel, against its
-detector's, must move by less than 22.5 mV in 1 ns at code 0.
+The figures hold for that order and that hold only, and they are no tolerance for a ground
+that moves otherwise. With the order reversed at ss_cold, a 20 mV step up in 1 ns returned
+50 ns later fires the output on the return (it reaches vdd), and returned 20 ns later it lifts
+the output to 0.547 V, just past mid-rail (ngspice runs of the ground bench's deck with the
+step reversed, extracted leaves of d393f0f, outside CI).
 
 Bursts (burst bench): twenty events 50 ns apart, 2 mA and 10 mA mixed. The drift is the
 largest change of the lowest threshold before an event against that before the first, and the
@@ -1008,7 +1023,8 @@ Choice of code
    9.85 mV (`make signoff` at d393f0f, channel and codes benches, extracted). Code 0 gives the shortest delay and the least walk, while the
    model's jitter is least near code 7 and largest at code 15. A higher code rejects small
    disturbances such as quench crosstalk from a neighbour, at the cost of a longer delay and
-   more walk: the model's tables above give the price at each peak current. Change the code
+   more walk: the model's tables above estimate the price, short at high codes and small
+   currents. Change the code
    between events. The codes bench steps the code every 300 ns, and every code lies within
    its 2 mV row at the end of each step.
 
@@ -1028,7 +1044,8 @@ Supply
 Records of the long sweeps
 --------------------------
 
-`make sweep` at commit 341db69 ran in 16 minutes on 8 cores and exited 0:
+`make sweep` at commit 341db69 ran in 16 minutes on 8 cores and exited 0, on the leaves as
+they were then:
 
 1. the model bench at the four corners (`signoff sim signoff/spad_channel.toml model`), which
    met the model rows at each corner with the figures above;
@@ -1051,7 +1068,7 @@ Its summary:
      - ss_cold, 2 mA
    * - jitter over all codes and peak currents
      - 8.98 ps rms
-     - ff_cold, code 13, 0.5 mA
+     - ff_cold, code 13, 0.5 mA, where the channel gives no edge
    * - walk 2 to 10 mA at code 0 (limit 100 ps)
      - 91.8 ps
      - ss_hot
@@ -1067,8 +1084,9 @@ Its summary:
 
 The three events without an edge are misses of the sweep, not of the model: at ff_cold the
 model's `sig` for a 0.5 mA event tops out below the thresholds of codes 13 to 15, so the model
-predicts that the channel does not fire. No channel transient was run at those points, so
-this is not checked on transistors. Before this run, the first `make sweep` at commit
+predicts that the channel does not fire. On the extracted leaves of d393f0f the channel gives
+no edge at 0.5 mA at codes 11 to 15 at ff_cold and at codes 13 to 15 at tt (see "Timing
+model"), so the model misses more points than it prints. Before this run, the first `make sweep` at commit
 2ead2d4 stopped after its checkpoint transients, because the recipe took the walk bench's
 missed rows at codes 7 and 15 as a failure; the recipe now checks that every checkpoint
 printed its delays instead.

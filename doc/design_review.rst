@@ -531,8 +531,9 @@ are listed in signoff/pending with these figures.
      - A falling step of 30 mV in 1 ns on the channel's vss pushed about 60 fC through the
        SPAD's 2 pF into the input, and fired at ss_hot.
      - high
-     - No circuit can tell that charge from signal, so the figure is the channel's ground
-       tolerance, which the array's grounds must respect. Without the SPAD's charge (its 2 pF
+     - No circuit can tell that charge from signal. The figure holds for a step down returned
+       20 ns later; a step up returned later fires at smaller sizes (datasheet, "In a
+       counting chip"), so it is no ground tolerance. Without the SPAD's charge (its 2 pF
        on the channel's vss) no step up to 80 mV fires at ss_cold. What a step may be is the
        current threshold at code 0 times 1 ns over 2 pF, and the transimpedance at ss_cold is
        twice that at tt: MR1 is now 4 um wide instead of 3.5 um (design notes, "Ground step

@@ -100,7 +100,7 @@ Rows of the project, in signoff/spad_channel.toml (all extracted):
 | edges wrong, 30 mV supply ripple at 0.1, 0.3, 1 GHz | 0 | 0 | 0 | 0 | 0 | met |
 | margin vth - sig at idle under the ripple (mV) | at least 10 | 26.9 | 16.2 | -3.1 | 28.7 | missed at ss_cold |
 | delay shift of a 2 mA event under the ripple (ps) | at most 20 | 14.7 | 34.1 | 53.3 | 8.6 | missed at ss_hot, ss_cold |
-| largest 1 ns step of vss that fires nothing (mV) | at least 20 | 43.75 | 30.0 | 22.5 | 61.25 | met |
+| largest 1 ns step of vss, down and back up 20 ns later, that fires nothing (mV) | at least 20 | 43.75 | 30.0 | 22.5 | 61.25 | met |
 | edges wrong, twenty events 50 ns apart | 0 | 0 | 0 | 0 | 0 | met |
 | lowest threshold's drift over the burst (mV) | at most 4 | 1.14 | 4.31 | 5.47 | 2.17 | missed at ss_hot, ss_cold |
 | margin vth - sig after each event of the burst (mV) | at least 20 | 29.0 | 27.9 | 21.8 | 23.6 | met |
@@ -154,8 +154,12 @@ the way.
 
 ## Timing model
 
-model/spad_timing is a small Python package (numpy and scipy) that gives the channel's delay,
-walk and jitter at any code, peak current and corner without a transient. The SPAD current
+model/spad_timing is a small Python package (numpy and scipy) that computes the channel's
+delay, walk and jitter at any code, peak current and corner without a transient. It is held to
+the transistors at code 0 and 2 mA (the rows below) and at the checkpoints at codes 0, 7 and 15
+with 2 and 10 mA; it reads short at high codes and small currents, and at 0.5 mA it gives
+edges where the channel gives none (codes 13 to 15 at tt, 11 to 15 at ff_cold), as the
+datasheet's "Timing model" records. The SPAD current
 passes through the input stage's transimpedance to `a` (poles and residues fitted to the AC
 response), the output stage's DC transfer and the pole of the `sig` node, and then a model of
 the comparator (a clipped gain stage and a clipped integrator) fitted to its delay against
@@ -177,7 +181,8 @@ at tt and ss_hot as checkpoints, and the model over all 16 codes and peak curren
 20 mA, and writes its tables into build/sweep. `make plots` then draws the datasheet's plots
 from them (matplotlib). The datasheet records the sweep's results and its misses. The last
 `make sweep` ran at commit 341db69, before the changes that followed the review of the drawn
-channel (doc/design_review.rst, "Drawn channel"); it has not been run again since.
+channel (doc/design_review.rst, "Drawn channel"); it has not been run again since, and the
+datasheet's figures from it describe the leaves as they were then.
 
 ## Layout
 
