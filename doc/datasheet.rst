@@ -95,11 +95,13 @@ Electrical characteristics
 
 Extracted layout, `make signoff` at commit d393f0f (which runs `signoff run` on every
 configuration), unless the row names another run. The row marked (model bench) comes from the
-model bench in the `make sweep` run of commit 341db69, on the leaves as they were then, before the later changes of the input stage (M4 steered from
-vss, M1 0.15 um long, MR1 4 um wide), the threshold generator (the hold window, the third
-filter plate) and the comparator (4 um pair fingers, a 16 um second pair), and does not describe the
-leaves of d393f0f. The transimpedance to `sig` of the leaves of d393f0f is given by no run in
-this datasheet; the bandwidth row's bench gives only its 3 dB frequency.
+model bench in the `make sweep` run of commit 341db69, on the leaves as they were then, before
+the later changes of the input stage (M4 steered from vss, M1 0.15 um long, MR1 4 um wide),
+the threshold generator (the hold window, the third filter plate) and the comparator (4 um
+pair fingers, a 16 um second pair), and does not describe the leaves of d393f0f; the same holds
+for every figure below that names 341db69. The transimpedance to `sig` of the leaves of
+d393f0f is given by no run in this datasheet; the bandwidth row's bench gives only its 3 dB
+frequency.
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +176,8 @@ this datasheet; the bandwidth row's bench gives only its 3 dB frequency.
 .. image:: impedance.png
 
 The transimpedance and the input impedance against frequency come from the AC run of the
-model bench (extracted layout, `make sweep` at commit 341db69), on the leaves as they were then, before the later changes of the input stage (M4 steered from
-vss, M1 0.15 um long, MR1 4 um wide), the threshold generator (the hold window, the third
-filter plate) and the comparator (4 um pair fingers, a 16 um second pair); the plot
-and this paragraph do not describe the leaves of d393f0f. Below a few MHz the servos
+model bench (extracted layout, `make sweep` at commit 341db69, the leaves as they were then);
+the plot and this paragraph do not describe the leaves of d393f0f. Below a few MHz the servos
 take the transimpedance to `sig` away, and a shallow peak near 5 MHz stands above the
 midband. The input impedance peaks at 44 to 52 ohm between 1.6 and 2.8 GHz over the corners,
 above the 500 MHz up to which the specification holds it under 40 ohm.
@@ -241,7 +241,8 @@ codes 11 to 15 at ff_cold, and where it fires its delay is 1,168 ps at tt, code 
 1,857 ps at ss_hot, code 15, against the model tables' 967.5 and 1,253.1 ps (ngspice runs of
 the walk bench's deck with a 0.5 mA event, on the extracted leaves of d393f0f, outside CI;
 codes 11 to 15 were run at tt, ss_hot and ff_cold). The tables by code below come from the
-leaves as they were at commit 341db69 (see "Electrical characteristics"). Its parameters come from block runs on the extracted leaves at the same corner,
+leaves as they were at commit 341db69 (see "Electrical characteristics"). Its parameters come
+from block runs on the extracted leaves at the same corner,
 made by the model bench (`model` in signoff/spad_channel.toml): the channel's AC response and
 .noise at code 0 with its operating point (benches/model/channel.sp), the output stage's DC
 transfer with its loads (benches/model/output_stage.sp), and the comparator alone on ten steps
@@ -1024,8 +1025,7 @@ Choice of code
    model's jitter is least near code 7 and largest at code 15. A higher code rejects small
    disturbances such as quench crosstalk from a neighbour, at the cost of a longer delay and
    more walk: the model's tables above estimate the price, short at high codes and small
-   currents. Change the code
-   between events. The codes bench steps the code every 300 ns, and every code lies within
+   currents. Change the code between events. The codes bench steps the code every 300 ns, and every code lies within
    its 2 mV row at the end of each step.
 
 Count rate
@@ -1086,7 +1086,7 @@ The three events without an edge are misses of the sweep, not of the model: at f
 model's `sig` for a 0.5 mA event tops out below the thresholds of codes 13 to 15, so the model
 predicts that the channel does not fire. On the extracted leaves of d393f0f the channel gives
 no edge at 0.5 mA at codes 11 to 15 at ff_cold and at codes 13 to 15 at tt (see "Timing
-model"), so the model misses more points than it prints. Before this run, the first `make sweep` at commit
-2ead2d4 stopped after its checkpoint transients, because the recipe took the walk bench's
+model"), so the model misses more points than it prints. Before this run, the first `make
+sweep` at commit 2ead2d4 stopped after its checkpoint transients, because the recipe took the walk bench's
 missed rows at codes 7 and 15 as a failure; the recipe now checks that every checkpoint
 printed its delays instead.
